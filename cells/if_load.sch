@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {if_load: PMOS pair with an rppd centre tap} -160 -300 0 0 0.4 0.4 {}
+T {Differentially R per side in parallel with the PMOS ro; for common mode a diode, so the output CM is VDD - Vsg with no loop.} -160 -260 0 0 0.2 0.2 {}
+T {The rppd bodies are VDD because they are drawn over the load's n-well.} -160 -245 0 0 0.2 0.2 {}
+C {iopin.sym} -140 -200 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -140 -180 0 0 {name=p2 lab=IFP}
+C {iopin.sym} -140 -160 0 0 {name=p3 lab=IFN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MLP l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {200/0.5: 0.7 mA at about 0.1 V overdrive, so Vsg is 0.61 V at ss_cold;} 60 -20 0 0 0.2 0.2 {}
+T {L of 0.5 um keeps ro well above the 1 kOhm} 60 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 0 0 0 {name=MLN l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {equal to MLP} 320 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RP w=1e-6 l=4.7e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -30 0 1 {name=l9 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 520 30 0 1 {name=l10 sig_type=std_logic lab=CT}
+T {1.3 kOhm: sets the gain; with 4 pF a side from the next stage the IF pole is near 35 MHz} 540 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RN w=1e-6 l=4.7e-6 model=rppd body=VDD spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=CT}
+T {equal to RP} 800 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 140 0 0 {name=CWP model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 520 110 0 1 {name=l13 sig_type=std_logic lab=IFP}
+C {lab_pin.sym} 520 170 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 640 140 0 0 {name=CWN model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 640 110 0 1 {name=l15 sig_type=std_logic lab=IFN}
+C {lab_pin.sym} 640 170 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {wire loads: the IF nets run the length of the quad} 520 190 0 0 0.2 0.2 {}

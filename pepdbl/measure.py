@@ -1,0 +1,278 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+GRID = 10e6
+WINDOW = 100e-9
+F_IF = 20e6
+F_SUPPLY = 30e6
+R_DIFF = 100.0
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(Exception):
+    pass
+
+
+# loader
+
+def read_table(path):
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path} is missing")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+
+    lines = text.strip().splitlines()
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+    names = lines[0].split()
+    if len(lines) == 1:
+        raise MeasureError(f"{path} has a header but no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path} line {number}: {len(fields)} fields where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}")
+    return names, np.array(rows)
+
+
+def read_columns(path, wanted):
+    names, data = read_table(path)
+    columns = {}
+    for name in wanted:
+        if name not in names:
+            raise MeasureError(f"{path} has no column {name!r} (found: {' '.join(names)})")
+        if names.count(name) > 1:
+            raise MeasureError(f"{path} has column {name!r} more than once")
+        values = data[:, names.index(name)]
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path} column {name!r} holds NaN or infinite values")
+        columns[name] = values
+    return columns
+
+
+# windows
+
+def load_wave(folder, wanted):
+    path = folder / "wave.txt"
+    columns = read_columns(path, ["time", *wanted])
+    time = columns.pop("time")
+    if len(time) < 2:
+        raise MeasureError(f"{path}: too few samples for two {WINDOW * 1e9:g} ns windows")
+
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if not step > 0:
+        raise MeasureError(f"{path}: time does not increase")
+    jitter = np.max(np.abs(np.diff(time) - step)) / step
+    if jitter >= 1e-6:
+        raise MeasureError(f"{path}: sampling is not uniform (step jitter {jitter:.3g} of the step)")
+
+    samples = WINDOW / step
+    count = round(samples)
+    if count < 1 or abs(samples - count) > 1e-6 * samples:
+        raise MeasureError(
+            f"{path}: step {step:.6g} s does not divide the {WINDOW * 1e9:g} ns window")
+    if len(time) < 2 * count:
+        raise MeasureError(
+            f"{path}: {len(time)} samples, two {WINDOW * 1e9:g} ns windows need {2 * count}")
+
+    # each column becomes two rows: window 1 then window 2
+    return {name: values[-2 * count:].reshape(2, count) for name, values in columns.items()}
+
+
+def check_grid(f):
+    if not f > 0 or abs(f / GRID - round(f / GRID)) > 1e-6:
+        raise MeasureError(f"tone at {f:.9g} Hz is not on the {GRID / 1e6:g} MHz grid")
+
+
+def tone_bins(x, f):
+    check_grid(f)
+    count = x.shape[1]
+    dt = WINDOW / count
+    if f >= 0.5 / dt:
+        raise MeasureError(f"tone at {f:.9g} Hz is above the Nyquist frequency {0.5 / dt:.9g} Hz")
+    n = np.arange(count)
+    first, second = (2 / count) * (x @ np.exp(-2j * np.pi * f * n * dt))
+    return first, second
+
+
+# numerical floor
+
+def floored(first, second):
+    return max(abs(second), abs(second - first))
+
+
+def floored_bin(x, f, label):
+    # a bin that moved between the windows is known no better than its change,
+    # so report the larger of the two rather than a leak the method cannot resolve
+    value = floored(*tone_bins(x, f))
+    if value == 0:
+        raise MeasureError(
+            f"{label} bin at {f:.9g} Hz is exactly zero in both windows; the floor cannot be set")
+    return value
+
+
+# benches
+
+def conversion_gain(folder, frf):
+    wave = load_wave(folder, ["rfp", "rfn", "ifp", "ifn"])
+    if1, if2 = tone_bins(wave["ifp"] - wave["ifn"], F_IF)
+    rf2 = tone_bins(wave["rfp"] - wave["rfn"], frf)[1]
+    if rf2 == 0:
+        raise MeasureError(f"no RF tone at {frf:.9g} Hz across rfp and rfn")
+    return abs(if2) / abs(rf2), abs(if2) / abs(if1)
+
+
+def conv(args):
+    gain, settle = conversion_gain(run_folder(args), rf_frequency(args))
+    return [("cg_db", 20 * np.log10(gain)), ("cg_settle_db", 20 * np.log10(settle))], []
+
+
+def leak(args):
+    frf = rf_frequency(args)
+    wave = load_wave(run_folder(args), ["rfp", "rfn", "lo", "lo_i"])
+    f_lo = (frf - F_IF) / 2
+
+    v_lo = tone_bins(wave["lo"], f_lo)[1]
+    i_lo = tone_bins(wave["lo_i"], f_lo)[1]
+    p_lo = 0.5 * (v_lo * np.conj(i_lo)).real
+    if not p_lo > 0:
+        raise MeasureError(
+            f"LO input power is not positive ({p_lo:.4g} W); lo_i must be the current into the LO pin")
+
+    rf_diff = wave["rfp"] - wave["rfn"]
+
+    def leaked_power(f):
+        return floored_bin(rf_diff, f, "rf differential") ** 2 / (2 * R_DIFF)
+
+    return [
+        ("p_lo_dbm", 10 * np.log10(p_lo / 1e-3)),
+        ("iso_lo_rf_db", 10 * np.log10(p_lo / leaked_power(f_lo))),
+        ("iso_2lo_rf_db", 10 * np.log10(p_lo / leaked_power(2 * f_lo))),
+    ], []
+
+
+def supply(args):
+    frf = rf_frequency(args)
+    f_lo = (frf - F_IF) / 2
+    for label, f in [("RF", frf), ("LO", f_lo), ("2LO", 2 * f_lo), ("IF", F_IF)]:
+        check_grid(f)
+        if round(f / GRID) == round(F_SUPPLY / GRID):
+            raise MeasureError(f"the {label} tone at {f:.9g} Hz sits on the supply tone bin")
+
+    wave = load_wave(run_folder(args), ["vdd", "ifp", "ifn"])
+    vdd = abs(tone_bins(wave["vdd"], F_SUPPLY)[1])
+    # a pin held at DC leaves a rounding residue in the bin rather than an exact zero,
+    # so anything below 1e-9 of the pin voltage counts as no tone
+    if vdd <= 1e-9 * np.max(np.abs(wave["vdd"][1])):
+        raise MeasureError(f"no {F_SUPPLY / 1e6:g} MHz supply tone at the VDD pin")
+    if_product = floored_bin(wave["ifp"] - wave["ifn"], F_SUPPLY, "if differential")
+    return [("psrr_if_db", 20 * np.log10(vdd / if_product))], []
+
+
+def current(args):
+    wave = load_wave(run_folder(args), ["idd", "iref"])
+    return [("idd_ma", np.mean(wave["idd"] + wave["iref"]) * 1e3)], []
+
+
+def noise(args):
+    folder = run_folder(args)
+    gain = conversion_gain(folder, rf_frequency(args))[0]
+
+    path = folder / "noise.txt"
+    onoise = read_columns(path, ["phase", "onoise"])["onoise"]
+    if len(onoise) < 2:
+        raise MeasureError(f"{path} needs at least two LO phases")
+    if np.any(onoise < 0):
+        raise MeasureError(f"{path} has a negative onoise")
+
+    s_out = np.mean(onoise ** 2)
+    temperature = temperature_kelvin(args)
+    nf_ssb_db = 10 * np.log10(s_out / (gain ** 2 * BOLTZMANN * temperature * R_DIFF))
+    note = (f"nf_ssb_db is an estimate from .noise over {len(onoise)} frozen LO phases, "
+            f"referred to the measured conversion gain")
+    return [("cg_db", 20 * np.log10(gain)), ("nf_ssb_db", nf_ssb_db)], [note]
+
+
+BENCHES = {"conv": conv, "leak": leak, "supply": supply, "current": current, "noise": noise}
+
+
+# settings
+
+def run_folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    return Path(folder)
+
+
+def number_setting(value, name):
+    try:
+        number = float(value)
+    except ValueError:
+        number = math.nan
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not a finite number: {value!r}")
+    return number
+
+
+def rf_frequency(args):
+    value = args.frf or os.environ.get("SIGNOFF_FRF")
+    if not value:
+        raise MeasureError("no RF frequency: set SIGNOFF_FRF or pass --frf")
+    frf = number_setting(value, "RF frequency")
+    check_grid(frf)
+    return frf
+
+
+def temperature_kelvin(args):
+    value = args.temp or os.environ.get("SIGNOFF_TEMP") or "27"
+    kelvin = number_setting(value, "temperature") + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"temperature {value} C is below absolute zero")
+    return kelvin
+
+
+# main
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m pepdbl.measure",
+        description="Read the figures of one pepdbl bench from its run folder.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
+    parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP, else 27)")
+    args = parser.parse_args(argv)
+
+    try:
+        with np.errstate(all="ignore"):
+            figures, notes = BENCHES[args.bench](args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite ({value})")
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.4f}")
+    for note in notes:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

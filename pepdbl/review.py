@@ -1,0 +1,88 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from pepdbl.measure import F_IF, MeasureError, load_wave, read_table, rf_frequency, run_folder, tone_bins
+
+# each phase's upward peak must clear VREF - VGQ by this much to switch the quad
+SWITCH_MARGIN = 0.1
+
+
+def lo_drive(args):
+    frf = rf_frequency(args)
+    f_lo = (frf - F_IF) / 2
+    wave = load_wave(run_folder(args), ["gp", "gn", "vref", "vgq"])
+    gate_p, gate_n = wave["gp"][1], wave["gn"][1]
+
+    peak_p = np.max(gate_p) - np.mean(gate_p)
+    peak_n = np.max(gate_n) - np.mean(gate_n)
+    offset = np.mean(wave["vref"][1] - wave["vgq"][1])
+
+    fundamental_p = tone_bins(wave["gp"], f_lo)[1]
+    fundamental_n = tone_bins(wave["gn"], f_lo)[1]
+    if fundamental_p == 0 or fundamental_n == 0:
+        raise MeasureError(f"no LO at {f_lo:.9g} Hz on a quad gate")
+    balance = 20 * np.log10(abs(fundamental_p) / abs(fundamental_n))
+    phase_error = 180 - abs(np.degrees(np.angle(fundamental_p / fundamental_n)))
+
+    harmonics = []
+    for name, fundamental in (("gp", fundamental_p), ("gn", fundamental_n)):
+        for order in (2, 3):
+            harmonics.append(abs(tone_bins(wave[name], order * f_lo)[1]) / abs(fundamental))
+
+    return [
+        ("lo_peak_p_v", peak_p),
+        ("lo_peak_n_v", peak_n),
+        ("vref_vgq_v", offset),
+        ("lo_peak_margin_v", min(peak_p, peak_n) - (offset + SWITCH_MARGIN)),
+        ("lo_balance_db", balance),
+        ("lo_phase_error_deg", phase_error),
+        ("lo_harmonic_pct", 100 * max(harmonics)),
+        ("duty_ratio", offset / min(peak_p, peak_n)),
+    ]
+
+
+def headroom(args):
+    folder = run_folder(args)
+    names = read_table(folder / "wave.txt")[0]
+    devices = [name[len("vds_"):] for name in names if name.startswith("vds_")]
+    if not devices:
+        raise MeasureError(f"{folder / 'wave.txt'} names no vds_ column")
+    wave = load_wave(folder, [f"{kind}_{device}" for device in devices for kind in ("vds", "vdss")])
+
+    # |vds| serves both polarities: a PMOS has negative vds and positive vdss
+    figures = [(f"sat_margin_{device}_v", np.min(np.abs(wave[f"vds_{device}"]) - wave[f"vdss_{device}"]))
+               for device in devices]
+    return figures + [("sat_margin_worst_v", min(value for _, value in figures))]
+
+
+CHECKS = {"lo": lo_drive, "headroom": headroom}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pepdbl.review",
+                                     description="Read the design-review figures of one run folder.")
+    parser.add_argument("check", choices=CHECKS)
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
+    args = parser.parse_args(argv)
+
+    try:
+        with np.errstate(all="ignore"):
+            figures = CHECKS[args.check](args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite ({value})")
+    except MeasureError as error:
+        print(f"review {args.check}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {float(value):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+# Design failures
+
+Each entry is a design attempt that failed, its cause and its fix. Figures are from the
+schematic at tt unless a corner is named.
+
+## Core (rf_gm, quad, if_load)
+
+- **gm devices 40 um, VREF 0.69 V.** Conversion gain 0.6 dB at 3.5 GHz with an ideal LO of
+  0.4 V at the gates. DP sat at 0.17 V, so the gm devices were in triode. Fix: VREF and VGQ
+  raised so DP idles near 0.25 V.
+- **Switches 20 um with 0.4 V of LO.** 1.5 dB. At 0.65 mA the switches run about 0.15 V of
+  overdrive, and a square-law pair needs about 1.4 times that between its gates to hand the
+  current over, so commutation stayed soft. Fix: 40 um switches, and LO of at least 0.4 V.
+- **gm devices 40 um at 0.7 mA.** 4.5 to 5.8 dB with an ideal 0.6 V LO. While the steering
+  device conducts, DP is about 0.18 V lower than while the pair does, and a 40 um device near
+  triode there loses much of its gm for half of each 2xLO period. Fix: 80 um devices, whose
+  Vdsat is about 0.1 V.
+- **Load of 1 kOhm a side.** cg_3g5 2.84 dB at ss_hot with the real splitter and bias, below
+  3 dB. The splitter's 0.38 to 0.43 V at the gates is less than the plan's 0.45 V. Fix:
+  1.3 kOhm a side (IF pole near 35 MHz); 3.83 dB at ss_hot.
+- **Quad coupling caps of 1 pF.** The LO peak at the gates missed VREF - VGQ + 0.1 V by 7 mV
+  at ff_cold, 2.89 GHz. Fix: 1.5 pF, which raises the gates' share of the LO; +2 mV there, and
+  0.2 dB more gain.
+
+## Bias
+
+- **Plain diode replica for VBRF.** The gm devices carried 0.546 mA instead of 0.72 mA: the
+  replica sat at Vds 0.51 V and the gm devices at about 0.24 V, and at L = 0.13 um that
+  difference moves the current a lot. Fix: a steering-device replica stacked on the gm
+  replica, so the replica sees the gm device's Vds.
+- **Cascoded replica at 45 uA.** 0.761 mA a side, above the 0.75 mA aimed at. Fix: 42.5 uA,
+  giving 0.72 mA.
+- **DP lift resistor of 20.5 um.** DP 0.228 V at tt and only 25 mV above Vdsat at ss_hot.
+  Fix: 22 um (5.7 kOhm).
+- **VREF - VGQ of 0.27 V.** Against the 0.37 to 0.43 V that the splitter delivers, the ratio
+  rose to 0.72 to 0.80 (design review R6 asks 0.5 to 0.7) and the LO peak missed
+  VREF - VGQ + 0.1 V at ss_cold and ff_cold, 2.89 GHz. Fix: 0.23 V at tt (22.8 kOhm at 10 uA).
+
+## LO splitter
+
+- **Inverter under a PMOS current source.** At ss_cold the stacked devices took 43 uA at
+  1.0 V and the source left saturation. Fix: a mirrored pull-up whose gate is AC-coupled from
+  the summing node, and a pull-down self-biased through the feedback resistor.
+- **Resistive feedback alone (500 and 550 ohm).** LON gain 0.57, lagging 50 deg at 2.89 GHz,
+  from a pole at the summing node set by the devices' Miller load. Fix: a cmim across the
+  input leg.
+- **IBS node left undecoupled.** The supply tone reached the gates only 11 dB down, because
+  the coupling cap's current moved the 4.5 kOhm IBS node. Fix: a PMOS decoupling cap from IBS
+  to VDD, 19 dB down.
+- **MIM feedback cap (73 to 216 fF) to make the gain a capacitor ratio.** Half the corner
+  spread, but LON lagged 15 to 26 deg and the larger input cap cut the pin swing. Dropped.
+- **Series resistor on that feedback cap for phase lead.** The response turned non-monotonic
+  above 150 ohm. Dropped.
+- **LOP series resistor of 60 to 100 ohm, to keep more swing on LOP.** LON lagged 13 to 20 deg
+  at 2.89 GHz. Fix: back to 220 ohm; below 70 ohm a 1 um wide rppd also came out with a
+  negative length, so it is 4 um wide.
+- **Input and feedback legs of 1.5 and 2 kOhm, to load the pin less.** A slower loop, LON 25%
+  low at 2.89 GHz. Fix: 1 and 1.6 kOhm.
+- **LO termination of 56 ohm.** At ff_cold, where rsil is 13% low, the gates still reached
+  only 0.32 V at 2.89 GHz. Not adopted; the termination stays 50 ohm.
+- **Balance device 4 um wide.** Partly on at ff_cold with VBAL at 0.9 V, pulling the LON/LOP
+  ratio to 0.886 and adding second harmonic. Fix: 2 um.
+- **Input cap of 9.4 um.** Once a small placeholder capacitor was dropped from the schematic,
+  the ss_cold ratio at 2.89 GHz rose to 1.099. Fix: 9.2 um.
