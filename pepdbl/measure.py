@@ -256,15 +256,19 @@ def main(argv=None):
     parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
     parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP, else 27)")
     args = parser.parse_args(argv)
+    return report(f"measure {args.bench}", lambda: BENCHES[args.bench](args))
 
+
+def report(label, compute):
+    # nothing is printed unless every figure is finite
     try:
         with np.errstate(all="ignore"):
-            figures, notes = BENCHES[args.bench](args)
+            figures, notes = compute()
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite ({value})")
     except MeasureError as error:
-        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:

@@ -1,10 +1,9 @@
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from pepdbl.measure import F_IF, MeasureError, load_wave, read_table, rf_frequency, run_folder, tone_bins
+from pepdbl.measure import F_IF, MeasureError, load_wave, read_table, report, rf_frequency, run_folder, tone_bins
 
 # each phase's upward peak must clear VREF - VGQ by this much to switch the quad
 SWITCH_MARGIN = 0.1
@@ -68,20 +67,7 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
     args = parser.parse_args(argv)
-
-    try:
-        with np.errstate(all="ignore"):
-            figures = CHECKS[args.check](args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite ({value})")
-    except MeasureError as error:
-        print(f"review {args.check}: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {float(value):.4f}")
-    return 0
+    return report(f"review {args.check}", lambda: (CHECKS[args.check](args), []))
 
 
 if __name__ == "__main__":

@@ -76,7 +76,7 @@ from source first:
     make typical    # the mixer at the typical corner: conversion gain at 2.3, 3.5 and 5.8 GHz, floors, supply current
     make test       # the measurement code's tests (CI runs this too)
 
-`make review` runs the design-review benches and writes `docs/review-runs.md`. `.ci/run` is
+`.ci/run` took 100 s on a clean clone with an empty HOME, on 8 cores. `make review` runs the design-review benches and writes `docs/review-runs.md`. `.ci/run` is
 the whole CI: it installs what it needs, builds the netlists, runs the tests and then
 `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -95,6 +95,9 @@ last line of `signoff run`, is signed off.
 | IFP, IFN | out | 0.62 V | differential IF, no buffer; drives 20 kOhm // 2 pF differential |
 | IREF | in | 0.47 V | 20 uA reference current into the bias generator |
 | VBAL | in | 0.9 V nominal | gate bias of the splitter's balance device (the trim point) |
+
+The DC levels are the means over the last 100 ns of the tt conv run (RF, IF) and of a hand run
+of the tt current deck with the IREF node saved (IREF).
 
 ## Test conditions
 
