@@ -76,9 +76,10 @@ from source first:
     make typical    # the mixer at the typical corner: conversion gain at 2.3, 3.5 and 5.8 GHz, floors, supply current
     make test       # the measurement code's tests (CI runs this too)
 
-`.ci/run` took 100 s on a clean clone with an empty HOME, on 8 cores. `make review` runs the design-review benches and writes `docs/review-runs.md`. `.ci/run` is
+`make review` runs the design-review benches and writes `docs/review-runs.md`. `.ci/run` is
 the whole CI: it installs what it needs, builds the netlists, runs the tests and then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a clean
+clone with an empty HOME it took 109 s on 8 cores.
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the sign-off tool that judges the

@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry is a design attempt that failed, its cause and its fix. Figures are from the
-schematic at tt unless a corner is named.
+schematic at tt unless a corner is named. The first three core entries come from hand runs of
+a prototype bench with ideal LO sources on the quad gates; the other core entries from
+`signoff sim` with all five cells; the bias and splitter entries from each cell's own block
+runs, with first-cut core netlists as the load, made while it was designed.
 
 ## Core (rf_gm, quad, if_load)
 
