@@ -155,3 +155,20 @@ build/extracted/pepdbl_core.spice as the sum of every capacitor on the net.
   left metal2 under minimum area (M2.d); the rsil guard ring sat 0.2 um from EXTBlock
   (EXTB.c, 0.31). Fix: devices drawn without vias or guard rings, with the script's own vias
   and the substrate ring round the cell.
+- **One device a finger in the simulated netlist.** Signoff's own extraction gives 188 MOS
+  instances, one a finger and dummy, and a conv run took 105 s on one thread against 16 s for
+  the schematic, which put the whole sign-off run near 45 minutes on 8 cores. Fix: the
+  project's own flat extraction by Magic with parallel fingers merged (`layout/extract.tcl`,
+  23 devices), which signoff's pex check matches against the schematic. Per net, its junction
+  areas, gate widths and capacitances equal those of signoff's extraction, and conv at tt,
+  3.5 GHz gave 5.7928 dB on both (first drawn core, hand run); a run takes 18 s.
+- **Resistor bodies as nets of their own.** Magic extracts each rppd and rsil body as a net that
+  only capacitors reach, so the operating point was singular (a_5844_9862#, the IF load
+  resistor's body) and every bench fell back to ngspice's transient operating point. Fix: the
+  extraction wrapper (`layout/subckt.py`) joins each such net to the signal net it couples to
+  most, which puts at most 2.7 fF of body capacitance on a quad gate that really sits between
+  the gate and VGQ.
+- **Decoupling drawn before the quad changed.** Once VREF was decoupled to VGQ and CDQ shrank
+  to 12 um, LVS found CDR's bottom plate on the substrate and CDQ's floating (its plate did not
+  reach the ties under the 30 um caps). Fix: CDR's bottom plate joins the VGQ band by a metal5
+  strap, mirrored with the band's left end, and CDQ sits on the row's bottom edge.
