@@ -23,15 +23,15 @@ T {190 ohm into the quad load gives lop the delay of lon} 780 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R2 w=4e-6 l=2.66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=p12 sig_type=std_logic lab=coupled}
 C {lab_pin.sym} 800 30 0 1 {name=p13 sig_type=std_logic lab=LOP}
-T {1.35 kohm input leg, light load on the pin} 1180 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=1e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.29 kohm input leg, light load on the pin} 1180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=1e-6 l=4.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=p14 sig_type=std_logic lab=coupled}
 C {lab_pin.sym} 1200 30 0 1 {name=p15 sig_type=std_logic lab=summing}
-T {124 fF sets the upper band gain against the stage cgd} 1580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=9.09e-6 l=9.09e-6 m=1 spiceprefix=X}
+T {116 fF sets the upper band gain against the stage cgd} 1580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=8.8e-6 l=8.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=p16 sig_type=std_logic lab=coupled}
 C {lab_pin.sym} 1600 30 0 1 {name=p17 sig_type=std_logic lab=summing}
-T {1.9 kohm feedback, 1.4x the input leg to make up the loop gain} 1980 50 0 0 0.2 0.2 {}
+T {1.9 kohm feedback, 1.5x the input leg to make up the loop gain} 1980 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R4 w=1e-6 l=7.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=p18 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 2000 30 0 1 {name=p19 sig_type=std_logic lab=summing}
@@ -101,3 +101,9 @@ T {30 fF across R4: part of the lo gain becomes a cmim ratio} 1580 950 0 0 0.2 0
 C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=C9 model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 1 {name=p56 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 1600 930 0 1 {name=p57 sig_type=std_logic lab=summing}
+T {30 uA through R4 holds lon 40 to 80 mV below the summing node: headroom for M3 on the upward peak} 380 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M6 l=0.5u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=p58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 900 0 0 {name=p59 sig_type=std_logic lab=IBS}
+C {lab_pin.sym} 420 930 0 1 {name=p60 sig_type=std_logic lab=summing}
+C {lab_pin.sym} 420 900 0 1 {name=p61 sig_type=std_logic lab=VDD}

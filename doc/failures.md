@@ -133,6 +133,34 @@ LON at the quad gates, lag is LON's phase behind LOP's opposite.
   and M2, and R5 sets the share of each. 250 ohm gave 11.3 dB and 1 kOhm 14.6 dB. Fix:
   690 ohm, 16.5 dB.
 
+The entries below come from `signoff sim signoff/pepdbl.toml supply --corner ss_cold --samples
+16 -j 4` and `signoff sim signoff/pepdbl.toml review_lo --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+--at frf=2.3e9,5.8e9` (extracted core, splitter and bias schematic), from hand runs of the
+review_lo deck with the splitter netlist changed, and from hand runs of the supply deck at
+ss_cold, sample 2, with only the splitter's VDD pin on the rippled supply. LON's envelope is the
+30 MHz component of its LO amplitude for the 10 mV tone.
+
+- **LON centred on M2's Vgs (first cut).** psrr_if 30.07 dB at ss_cold and 33.4 dB at ss_hot
+  (worst of 16, the same supply run at all five corners). LON sat at 0.67 V with 0.46 V of LO
+  at 1.74 GHz, so its upward peak came within 61 mV of the 1.14 V supply: M3 left saturation
+  there and the peak followed VDD, an envelope of 3.9 mV on LON against 0.08 mV on LOP. Fix: a
+  PMOS from VDD into the summing node (M6), whose current through R4 sets LON below it.
+- **Level shift of 50 to 80 uA (M6 10/0.5 um, 4 fingers).** Envelope 1.7 mV and psrr_if 47.6 dB
+  at ss_cold, but balance -1.29 dB at ss_cold, 2.89 GHz and +1.02 dB at ff_hot, 1.14 GHz: LON
+  grew where it had been compressed, and at ff_hot it sat at 0.47 V, so its downward peak
+  reached 0.10 V and M2 left saturation. C2 of 8.5 um moved the balance to -0.54 to +1.41 dB.
+  Fix: 23 to 38 uA (5/0.5 um, 2 fingers) with R3 of 4.7 um and C2 of 8.8 um.
+- **Smaller C2 with a longer R4 (C2 7.5 to 8.5 um, R4 7.8 to 8.5 um, 10/0.5 um shift).** The
+  longer R4 also deepened the shift: balance 1.23 to 2.50 dB at ff_hot, and phase error 12.2
+  and 15.5 deg at ss_hot, 2.89 GHz, for the two longest. Dropped.
+- **Shorter R3 against smaller C2 with the 10/0.5 um shift (R3 4.2 and 4.5 um).** Phase
+  error 10.6 and 14.3 deg at ss_hot, 2.89 GHz. Dropped.
+- **Wider pull-up (M3 144 fingers, M1 2 fingers), no shift.** Envelope 2.8 mV, but with twice
+  the device capacitance on LON and the pull-up gate, LON stood 1.35 dB below LOP at ss_hot and
+  ff_hot, 1.14 GHz. Dropped.
+- **Wider M2 (96 and 144 um), no shift.** LON moved down only 40 and 65 mV, with LOP, and its
+  amplitude fell 7% and 16% at ss_cold (envelope 2.8 and 1.9 mV). Not pursued.
+
 ## Layout (pepdbl_core)
 
 Figures are from `signoff extract` on the drawn core (capacitance only), read from

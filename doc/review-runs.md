@@ -1,22 +1,27 @@
 # Design-review runs
 
-Written by `make review` from the schematic netlists; each line is one signoff sim run.
+Written by `make review`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic).
 
 ```
-review_lo tt frf=2300000000.0: lo_peak_p_v=0.4312, lo_peak_n_v=0.4123, vref_vgq_v=0.2266, lo_peak_margin_v=0.0857, lo_balance_db=-0.0731, lo_phase_error_deg=2.7785, lo_harmonic_pct=2.9192, duty_ratio=0.5496
-review_lo tt frf=5800000000.0: lo_peak_p_v=0.4024, lo_peak_n_v=0.4163, vref_vgq_v=0.2269, lo_peak_margin_v=0.0755, lo_balance_db=-0.6102, lo_phase_error_deg=3.9131, lo_harmonic_pct=2.9222, duty_ratio=0.5639
-review_lo ss_hot frf=2300000000.0: lo_peak_p_v=0.4344, lo_peak_n_v=0.3661, vref_vgq_v=0.204, lo_peak_margin_v=0.0621, lo_balance_db=0.7982, lo_phase_error_deg=0.642, lo_harmonic_pct=4.9159, duty_ratio=0.5573
-review_lo ss_hot frf=5800000000.0: lo_peak_p_v=0.4115, lo_peak_n_v=0.3688, vref_vgq_v=0.2042, lo_peak_margin_v=0.0646, lo_balance_db=0.4845, lo_phase_error_deg=8.6761, lo_harmonic_pct=4.0435, duty_ratio=0.5537
-review_lo ss_cold frf=2300000000.0: lo_peak_p_v=0.425, lo_peak_n_v=0.3847, vref_vgq_v=0.2487, lo_peak_margin_v=0.0361, lo_balance_db=-0.1667, lo_phase_error_deg=3.734, lo_harmonic_pct=7.4569, duty_ratio=0.6463
-review_lo ss_cold frf=5800000000.0: lo_peak_p_v=0.3903, lo_peak_n_v=0.3928, vref_vgq_v=0.2491, lo_peak_margin_v=0.0411, lo_balance_db=-0.76, lo_phase_error_deg=4.1969, lo_harmonic_pct=5.9646, duty_ratio=0.6384
-review_lo ff_cold frf=2300000000.0: lo_peak_p_v=0.3667, lo_peak_n_v=0.3661, vref_vgq_v=0.2051, lo_peak_margin_v=0.061, lo_balance_db=-0.095, lo_phase_error_deg=1.2693, lo_harmonic_pct=2.0772, duty_ratio=0.5603
-review_lo ff_cold frf=5800000000.0: lo_peak_p_v=0.347, lo_peak_n_v=0.3636, vref_vgq_v=0.2052, lo_peak_margin_v=0.0418, lo_balance_db=-0.5017, lo_phase_error_deg=3.3768, lo_harmonic_pct=2.1875, duty_ratio=0.5914
-review_lo ff_hot frf=2300000000.0: lo_peak_p_v=0.4343, lo_peak_n_v=0.3874, vref_vgq_v=0.2049, lo_peak_margin_v=0.0826, lo_balance_db=0.7265, lo_phase_error_deg=0.9088, lo_harmonic_pct=2.8655, duty_ratio=0.5288
-review_lo ff_hot frf=5800000000.0: lo_peak_p_v=0.4114, lo_peak_n_v=0.3883, vref_vgq_v=0.205, lo_peak_margin_v=0.0833, lo_balance_db=0.3101, lo_phase_error_deg=5.1812, lo_harmonic_pct=2.0983, duty_ratio=0.528
-stab tt: pm_deg=120.78, crossover_ghz=0.899, loop_gain_1g14_db=-1.5868, loop_gain_2g89_db=-7.4519
-stab ss_hot: pm_deg=121.19, crossover_ghz=0.9044, loop_gain_1g14_db=-1.521, loop_gain_2g89_db=-7.7701
-stab ss_cold: pm_deg=121.77, crossover_ghz=0.8395, loop_gain_1g14_db=-2.0013, loop_gain_2g89_db=-7.4658
-stab ff_cold: pm_deg=117.87, crossover_ghz=1.0216, loop_gain_1g14_db=-0.761, loop_gain_2g89_db=-7.0694
-stab ff_hot: pm_deg=119.82, crossover_ghz=0.946, loop_gain_1g14_db=-1.2591, loop_gain_2g89_db=-7.664
-review_headroom ss_cold: sat_margin_mp_v=0.0868, sat_margin_mn_v=0.0869, sat_margin_map_v=-0.0889, sat_margin_mbp_v=-0.0639, sat_margin_msp_v=-0.0203, sat_margin_man_v=-0.0887, sat_margin_mbn_v=-0.0637, sat_margin_msn_v=-0.0205, sat_margin_mlp_v=0.3698, sat_margin_mln_v=0.3698, sat_margin_worst_v=-0.0889
+review_lo tt frf=2300000000.0: lo_peak_p_v=0.4319, lo_peak_n_v=0.4198, vref_vgq_v=0.1862, lo_peak_margin_v=0.1335, lo_balance_db=-0.0039, lo_phase_error_deg=0.7526, lo_harmonic_pct=2.385, duty_ratio=0.4436
+review_lo tt frf=5800000000.0: lo_peak_p_v=0.399, lo_peak_n_v=0.4084, vref_vgq_v=0.1865, lo_peak_margin_v=0.1125, lo_balance_db=-0.4061, lo_phase_error_deg=3.5246, lo_harmonic_pct=2.582, duty_ratio=0.4674
+review_lo ss_hot frf=2300000000.0: lo_peak_p_v=0.4348, lo_peak_n_v=0.3803, vref_vgq_v=0.1677, lo_peak_margin_v=0.1127, lo_balance_db=0.6853, lo_phase_error_deg=3.307, lo_harmonic_pct=2.5131, duty_ratio=0.4409
+review_lo ss_hot frf=5800000000.0: lo_peak_p_v=0.4082, lo_peak_n_v=0.3654, vref_vgq_v=0.1679, lo_peak_margin_v=0.0975, lo_balance_db=0.6539, lo_phase_error_deg=9.3871, lo_harmonic_pct=2.0689, duty_ratio=0.4594
+review_lo ss_cold frf=2300000000.0: lo_peak_p_v=0.4267, lo_peak_n_v=0.4128, vref_vgq_v=0.204, lo_peak_margin_v=0.1088, lo_balance_db=-0.3516, lo_phase_error_deg=2.1496, lo_harmonic_pct=2.9624, duty_ratio=0.4942
+review_lo ss_cold frf=5800000000.0: lo_peak_p_v=0.3869, lo_peak_n_v=0.4093, vref_vgq_v=0.2044, lo_peak_margin_v=0.0825, lo_balance_db=-0.9076, lo_phase_error_deg=2.9045, lo_harmonic_pct=2.3402, duty_ratio=0.5283
+review_lo ff_cold frf=2300000000.0: lo_peak_p_v=0.3659, lo_peak_n_v=0.3639, vref_vgq_v=0.1688, lo_peak_margin_v=0.0951, lo_balance_db=-0.0157, lo_phase_error_deg=0.8287, lo_harmonic_pct=2.0917, duty_ratio=0.4638
+review_lo ff_cold frf=5800000000.0: lo_peak_p_v=0.3437, lo_peak_n_v=0.3464, vref_vgq_v=0.1689, lo_peak_margin_v=0.0748, lo_balance_db=-0.1853, lo_phase_error_deg=3.5876, lo_harmonic_pct=2.2277, duty_ratio=0.4915
+review_lo ff_hot frf=2300000000.0: lo_peak_p_v=0.4346, lo_peak_n_v=0.3898, vref_vgq_v=0.1683, lo_peak_margin_v=0.1214, lo_balance_db=0.8321, lo_phase_error_deg=1.5191, lo_harmonic_pct=3.1305, duty_ratio=0.4319
+review_lo ff_hot frf=5800000000.0: lo_peak_p_v=0.4076, lo_peak_n_v=0.3734, vref_vgq_v=0.1685, lo_peak_margin_v=0.1049, lo_balance_db=0.6407, lo_phase_error_deg=5.6848, lo_harmonic_pct=3.2639, duty_ratio=0.4514
+stab tt: pm_deg=119.8, crossover_ghz=0.8983, loop_gain_1g14_db=-1.6172, loop_gain_2g89_db=-7.7291
+stab ss_hot: pm_deg=120.28, crossover_ghz=0.8968, loop_gain_1g14_db=-1.5993, loop_gain_2g89_db=-8.0551
+stab ss_cold: pm_deg=121.08, crossover_ghz=0.8442, loop_gain_1g14_db=-1.9887, loop_gain_2g89_db=-7.6009
+stab ff_cold: pm_deg=116.71, crossover_ghz=1.0282, loop_gain_1g14_db=-0.7255, loop_gain_2g89_db=-7.2825
+stab ff_hot: pm_deg=119.21, crossover_ghz=0.9424, loop_gain_1g14_db=-1.2929, loop_gain_2g89_db=-7.8809
+conv tt frf=3500000000.0 plo=4.0 prf=-30: cg_db=7.6574, cg_settle_db=0.0042, if_cm_2lo_mv=12.774
+conv tt frf=3500000000.0 plo=2.0 prf=-30: cg_db=6.5217, cg_settle_db=-0.0029, if_cm_2lo_mv=8.6511
+conv ss_hot frf=3500000000.0 plo=4.0 prf=-30: cg_db=5.4185, cg_settle_db=0.0001, if_cm_2lo_mv=13.283
+conv ss_hot frf=3500000000.0 plo=2.0 prf=-30: cg_db=4.4253, cg_settle_db=-0.0004, if_cm_2lo_mv=9.2659
+review_headroom ss_cold: sat_margin_mp_v=0.0864, sat_margin_mn_v=0.0865, sat_margin_map_v=0.0059, sat_margin_mbp_v=0.0123, sat_margin_msp_v=0.0501, sat_margin_man_v=0.006, sat_margin_mbn_v=0.0123, sat_margin_msn_v=0.0501, sat_margin_mlp_v=0.3748, sat_margin_mln_v=0.3748, sat_margin_worst_v=0.0059
+review_headroom ss_hot: sat_margin_mp_v=0.038, sat_margin_mn_v=0.0381, sat_margin_map_v=0.0127, sat_margin_mbp_v=0.0576, sat_margin_msp_v=0.0491, sat_margin_man_v=0.0126, sat_margin_mbn_v=0.0576, sat_margin_msn_v=0.049, sat_margin_mlp_v=0.3014, sat_margin_mln_v=0.3014, sat_margin_worst_v=0.0126
 ```
