@@ -66,16 +66,21 @@ if alone:
     sys.exit(f"{source}: net(s) {' '.join(alone)} reach no device and couple to no signal net")
 joined = {net: max(share, key=share.get) for net, share in coupling.items()}
 
+# magic lists the capacitors in an order that differs from run to run, so they are sorted and
+# renumbered: every build then simulates the same netlist
+capacitors = []
 with open(target, "w") as out:
     out.write("* pepdbl_core, flat C-only extraction by Magic with parallel fingers merged; written by make\n")
     out.write(".subckt pepdbl_core " + " ".join(ports) + "\n")
     for kind, element_nets, value, line in body:
         words = line.split("$")[0].split()
         if kind == "C":
-            first, second = (INNER.get(net, net) for net in (joined.get(net, net) for net in element_nets))
-            if first != second:
-                out.write(f"{words[0]} {first} {second} {words[3]}\n")
+            pair = sorted(INNER.get(net, net) for net in (joined.get(net, net) for net in element_nets))
+            if pair[0] != pair[1]:
+                capacitors.append((pair, value, words[3]))
         else:
             words = [INNER.get(word, word) for word in words]
             out.write(" ".join(words + (["pre_layout=0"] if re.search(r"\bsg13_lv_[np]mos\b", line) else [])) + "\n")
+    for number, ((first, second), _, text) in enumerate(sorted(capacitors)):
+        out.write(f"C{number} {first} {second} {text}\n")
     out.write(".ends pepdbl_core\n")
