@@ -29,7 +29,9 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
        rppd that matches LON's delay; requirement stated on each phase's upward peak
      - ``review_lo`` at 1.14 and 2.89 GHz, every corner (make review): peak against
        VREF - VGQ + 0.1 V, balance, phase error
-     - open: 10.02 deg at ss_hot, 2.89 GHz, on the first cut
+     - closed at the locked corners (make review, extracted core): peak margin 74.8 mV or
+       more, balance within -0.91 to +0.83 dB, phase error at most 9.39 deg (ss_hot, 2.89 GHz);
+       open at two range crossings and on mismatch samples, see R30 and ``doc/range-crossings.md``
    * - R2
      - LO power left free while the duty depends on it
      - at 0 dBm the pin swings 0.32 V, too little for the quad
@@ -51,7 +53,8 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - DP held at the gm device's Vdsat plus margin through the bias replica; load
        L = 0.5 um at low overdrive
      - ``review_headroom`` at ss_cold (make review): least Vds - Vdsat of each core device
-     - gm devices +88 mV on the first cut; switches briefly in triode at the LO peaks
+     - closed: at ss_cold and ss_hot every core device keeps Vds above Vdsat over the whole
+       transient, least 5.9 mV (switch MAP, ss_cold; make review, schematic)
    * - R5
      - supply ripple reaches LON only, so symmetry does not protect psrr_if
      - a 4% branch mismatch turns the LON ripple into 28 to 31 dB against the 30 dB limit
@@ -59,7 +62,8 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - splitter pull-up gate held to VDD; tone at the quad gates at least 15 dB below the
        pin
      - psrr_if, 16 samples at every corner (signoff run)
-     - open: see R17
+     - closed: psrr_if worst of 16 samples 40.4 dB (ss_hot), 42.9 dB at ss_cold (signoff
+       run, extracted core); see R17
    * - R6
      - the duty is set by VREF - VGQ, which nothing checks or ties to the LO amplitude
      - VREF - VGQ from 0.06 to 0.36 V passes the other checks; above 0.3 V nothing converts
@@ -67,7 +71,8 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - VREF - VGQ from one mirrored current through one rppd; both decoupled by cmim;
        target 0.5 to 0.7 of the gate peak
      - ``review_lo`` prints VREF - VGQ and its ratio to the gate peak (make review)
-     - closed on the first cut (0.50 to 0.67); see R20
+     - open: VREF - VGQ is 0.43 to 0.53 of the smaller gate peak (make review, extracted
+       core), lowered to 0.19 V for R12 and R23; listed in signoff/pending
    * - R7
      - the model's IIP3 leaves out the switch-headroom nonlinearity
      - a3 from a DC sweep of rf_gm gives +8 to +13 dBm, far from the real limit
@@ -110,8 +115,9 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
        ss_hot at +2 dBm gives 2.18 dB
      - high
      - more LO at the quad gates or switches that need less
-     - CG at +4 and +2 dBm, tt and ss_hot (``make lo-drive``); target at most 1.5 dB lost
-     - open
+     - CG at +4 and +2 dBm, tt and ss_hot (make review); target at most 1.5 dB lost
+     - closed: 1.14 dB lost at tt (7.66 to 6.52 dB), 0.99 dB at ss_hot (5.42 to 4.43 dB)
+       (make review, extracted core)
    * - R13
      - extraction alone can take CG below 3 dB
      - ff_hot, 3.5 GHz, +40 fF on each quad gate and on DP and DN: 2.86 dB
@@ -119,14 +125,17 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - CG at least 4.5 dB on the schematic before drawing; coupling cmim bottom plates on
        the LOP and LON side; wiring budget 25 fF per gate net, 20 fF per DP/DN net
      - conv on the extracted core at every corner (cg_3g5, core_cg_3g5)
-     - open
+     - closed: cg_3g5 worst 5.42 dB at ss_hot on the extracted core (signoff run), 2.42 dB
+       over the limit; core_cg_3g5 the same (``signoff run signoff/core.toml``)
    * - R14
      - 2xLO common mode at the IF pins
      - tt, 3.5 GHz: 55 mV peak common mode, 0.4 uV differential
      - medium
      - common-mode filtering at the IF pins; target at most 15 mV peak
      - IF common mode at 2xLO from the conv run
-     - open
+     - met at 3.5 GHz, 12.8 mV peak at tt; open at 2.3 GHz, where the 2xLO is lowest and
+       the IF caps filter least: 15.5 mV at tt and 16.3 mV at ss_hot (conv in the signoff
+       run, extracted core); listed in signoff/pending
    * - R15
      - RF feedthrough to IF from the quad's duty
      - tt: 0.22 mV of RF at the differential IF for 13.9 mV at the RF pins
@@ -141,14 +150,20 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - medium
      - a faster loop or matched active stages for both phases; stability shown by a row
      - split_pm (bench stab) at every corner; R1 balance at every corner
-     - open
+     - open: loop gain -0.73 to -1.99 dB at 1.14 GHz and -7.3 to -8.1 dB at 2.89 GHz
+       (stab, make review); split_pm 116.7 deg worst, and no gain margin to read: the loop
+       phase stays above -180 deg up to 100 GHz (-141.7 deg there at ff_cold); the balance is held by the cmim ratio
+       across R4 and C2 instead, which misses at two range crossings (R1); listed in
+       signoff/pending
    * - R17
      - supply rejection below its limit once mismatch is drawn at every corner
      - psrr_if worst of 16 samples: ss_cold 29.4 dB
      - high
      - find which block's mismatch turns the tone differential and mend that path
      - psrr_if, 16 samples at every corner (signoff run)
-     - open
+     - closed: the splitter's pull-up ran out of headroom on LON's upward peak at ss_cold;
+       a level-shift current into the summing node (M6) gives it room; psrr_if worst of 16
+       samples 40.4 to 45.8 dB over the five corners (signoff run, extracted core)
    * - R18
      - the worst gain corner lay outside the locked corners
      - ss_hot with cmim bcs: 3.39 dB; ff, 85 C, 1.14 V, passives bcs: 3.65 dB
@@ -162,14 +177,19 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - high
      - M5 conductance at nominal VBAL under 10% of the feedback conductance at every corner
      - R1 balance at ff_hot (make review)
-     - open
+     - closed: M5 0.7/1 um carries at most 4% of R4's conductance at the operating point
+       and 7% at the LO (hand runs, ``doc/failures.md``); balance at ff_hot 0.83 dB (make
+       review)
    * - R20
      - the duty is set by an absolute rppd against an LO amplitude set by MOS devices
      - ff_cold, rppd wcs, 5.8 GHz: VREF - VGQ 0.250 V against a 0.352 V gate peak
      - medium
      - VREF - VGQ as a resistor ratio or tracking the LO amplitude
      - R1 and R6 check at the range crossings (``doc/range-crossings.md``)
-     - open
+     - not mended, its failing case passes: ff_cold with rppd wcs, 5.8 GHz: ratio 0.54,
+       peak margin 77.5 mV (make crossings, extracted core); the offset is still one absolute
+       rppd, so ``make crossings`` stays recorded
+
 
 The second cut adds current bleed to the transconductor and common-mode filtering at the IF
 pins (R12 to R14, R17). That change of block topology was reviewed before design work on it
@@ -195,7 +215,8 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - L = 0.5 um, W about 25 um at a larger overdrive (15 fF on DP); the noise at a fixed
        current is set by the overdrive, not the length
      - cg_5g8 at every corner (signoff run)
-     - open
+     - closed: bleed 24/0.5 um; cg_5g8 worst 2.21 dB at ss_hot (signoff run, extracted
+       core)
    * - R22
      - the bleed bias must follow VDD
      - ss_cold, worst of 16 samples: a cmim from VBLD to VSS drops psrr_if from 43.7 to
@@ -203,29 +224,31 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - medium
      - VBLD set by a PMOS diode alone and decoupled to VDD only
      - psrr_if, 16 samples at every corner (signoff run)
-     - open
+     - closed: VBLD from a PMOS diode, decoupled to VDD only; psrr_if met at every corner
+       (signoff run)
    * - R23
      - VREF - VGQ at 0.53 of the gate peak leaves the gain LO-sensitive
      - 0.4 to 0.32 V of gate peak (+4 to +2 dBm): -1.72 dB at tt, -1.70 dB at ss_hot
      - low
      - centre VREF - VGQ nearer 0.45 of the +4 dBm peak (-1.17 and -1.21 dB), weighed
        against the duty range of R6
-     - CG at +4 and +2 dBm (``make lo-drive``)
-     - open
+     - CG at +4 and +2 dBm (make review)
+     - closed: VREF - VGQ 0.19 V; 1.14 and 0.99 dB lost (make review), at the cost of R6's
+       ratio
    * - R24
      - narrower switches cost gain at the same gate swing
      - tt, 3.5 GHz with bleed: 40 um 7.67 dB, 20 um 6.62 dB, 10 um 4.56 dB
      - low
      - keep the switches about 40 um wide
      - conv at every corner (signoff run)
-     - open
+     - closed: switches stay 40 um (cells/quad.sch)
    * - R25
      - 0.3 to 0.5 pF of IF cmim leaves more than 15 mV of 2xLO common mode
      - tt: 20 to 14 mV scaled to the first cut
      - low
      - 0.6 to 0.7 pF a side (12.8 mV, -0.12 dB at 20 MHz)
      - IF common mode at 2xLO from the conv run
-     - open
+     - closed: 0.76 pF a side, 12.8 mV at tt, 3.5 GHz (make review)
    * - R26
      - the balance pin has almost no trim range at ss_cold
      - ss_cold: a 0.15/1 um device reaches 9.3 uS with VBAL at 1.2 V, 1.6% of the feedback
@@ -235,4 +258,61 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - refer the pin's nominal voltage to a replica of the inverter's Vgs plus a fixed
        overdrive
      - balance trim range at ss_cold and ff_hot (``review_lo`` with VBAL swept)
-     - open
+     - open: the trim range is not run; listed in signoff/pending
+
+
+The third cut adds a level-shift current source (M6) at the splitter's summing node, with R3
+and C2 retuned (R17). That change of block topology was reviewed by a reviewer given only the
+specification and the changed plan, after the change was measured; the reviewer ran own decks
+of the splitter alone (ideal IBS current, an estimated quad gate load) at the five corners and
+scaled the mixer's figures from the plan's by hand. R30's mismatch figures come from a later
+run of the whole mixer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R27
+     - the level shift is too small to remove LON's supply sensitivity
+     - ss_cold, 1.74 GHz LO: LON's LO amplitude moves 2.62 mV for the 10 mV tone, against
+       3.60 mV before (splitter alone); scaled by hand, psrr_if about 32.9 dB at ss_cold
+     - high
+     - M6 of about 10/0.5 um for 140 mV of headroom; a block bench for LON's envelope
+     - psrr_if, 16 samples at every corner (signoff run)
+     - no change: the whole mixer measures 42.9 dB at ss_cold and 40.4 dB worst (ss_hot,
+       signoff run, extracted core), so the hand scaling does not hold; why the figure rose
+       more than LON's envelope fell is not established (``doc/failures.md``)
+   * - R28
+     - the isolation rows were not re-run after the change
+     - none shown; LON's DC level, harmonics and balance moved
+     - low
+     - re-run iso_lo_rf and iso_2lo_rf with 16 samples at every corner
+     - iso_lo_rf, iso_2lo_rf (signoff run)
+     - closed: iso_2lo_rf 71.3 dB (ss_cold), iso_lo_rf 75.6 dB (ss_hot), worst of 16
+       samples, extracted core (capacitance only, an upper bound)
+   * - R29
+     - the shift moves LON's low point toward M2's triode region
+     - splitter alone, 1.74 GHz: LON's minimum 127 mV at ss_cold (169 mV before), 107 mV at
+       ff_hot; 90 mV with a 10 um M6
+     - low
+     - keep the low point above M2's Vdsat if M6 grows, or lower M3's overdrive
+     - LO harmonics at the quad gates (``review_lo``, make review)
+     - closed, no change: M6 stays 5/0.5 um; harmonics at the gates at most 3.3%, and 3.6% on the worst
+       of 16 samples (make review, extracted core)
+   * - R30
+     - balance and phase are judged without mismatch, with little margin
+     - ff_hot, 1.14 GHz: -0.87 dB (splitter alone), about -0.97 dB on the worst of 16
+       samples by hand; whole mixer, 16 samples: balance -0.99 dB at ss_cold, 2.89 GHz and
+       phase error up to 11.25 deg at ss_hot, 2.89 GHz (9.39 deg without mismatch)
+     - low
+     - judge balance and phase on the worst sample; centre them with margin
+     - ``review_lo`` with 16 samples at ss_hot, ss_cold and ff_hot (make review)
+     - open: phase error over 10 deg on mismatch samples at ss_hot, 2.89 GHz; listed in
+       signoff/pending

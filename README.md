@@ -6,138 +6,190 @@ receiver of a 2.3 to 5.8 GHz radio, on IHP SG13G2 with sg13_lv MOS only, from 1.
 drives that switch a push-push quad twice per LO period, so the RF current is commutated at
 2xLO and converted to a 20 MHz IF. The 2xLO product is common mode at both ports, so 2xLO
 leakage to the antenna and the self-mixing DC offset that follows from it cancel by symmetry.
+The core (transconductor, quad and IF load) is drawn in Magic, and every row of the
+specification that runs on transistors runs on its extraction.
 
 ```
- VDD ----------------------------------------------+-----------------------+
-                                                    |  if_load: PMOS pair,   |
-  LO --+-- rsil 50 -- VSS               IFP <-------+  rppd centre tap       +-------> IFN
-       |                                            +-----------------------+
-     [cmim]  +------------- lo_split -------------+        ^          ^
-       +---->| push-pull inverter at gain -1      |        |          |
-             | (M2, M3, rppd feedback), M1 diode  |   +----+----------+----+
-             | from IBS, M5 balance at VBAL,      |   | quad: per branch a  |
-             | series rppd on LOP                 |   | push-push pair and  |
-             +--LOP----------------LON------------+   | a steering device   |
-                 |  [cmim]          |  [cmim]         | at VREF             |
-                 +------------------+---------------->|                     |
+ VDD ---+--------------------------------------------+------------------------+
+        |                                            | if_load: PMOS pair,    |
+  LO --+-- rsil 50 -- VSS               IFP <--------+ rppd centre tap,       +-------> IFN
+       |                                             | 0.76 pF cmim to VDD    |
+     [cmim]  +------------- lo_split -------------+  | on each IF pin         |
+       +---->| push-pull inverter at gain -1      |  +------------------------+
+             | (M2, M3, rppd // cmim feedback),   |        ^          ^
+             | M1 diode from IBS, M5 balance at   |   +----+----------+----+
+             | VBAL, series rppd on LOP           |   | quad: per branch a  |
+             +--LOP----------------LON------------+   | push-push pair and  |
+                 |  [cmim]          |  [cmim]         | a steering device   |
+                 +------------------+---------------->| at VREF; VREF to VGQ|
+                                                      | by cmim             |
                                                       +--DP-----------DN----+
-  RFP --+-- rsil 50 --+                                  ^            ^
-        |             VBRF (cmim to VSS)                 |            |
+  RFP --+-- rsil 50 --+                                  ^  ^      ^  ^
+        |             VBRF (cmim to VSS)                 |  bleed PMOS at VBLD
   RFN --+-- rsil 50 --+--- rf_gm: two common-source NMOS +------------+
 
-  IREF --> bias: plain mirrors --> VBRF, VREF, VGQ (one current, one rppd), IBS
+  IREF --> bias: mirrors and replicas --> VBRF, VREF, VGQ (one current, one rppd), IBS, VBLD
+           \_____________________ pepdbl_core (drawn): rf_gm, quad, if_load ____________/
 ```
 
 ## Results
 
-All figures are from the schematic (xschem netlists with estimated wire loads), measured by
-`signoff run signoff/pepdbl.toml`, the run that CI makes. The core is not drawn yet, so no
-figure is extracted. Isolation rows take the worst of 16 fixed-seed mismatch samples at the
-typical corner; the floor rows read the perfectly symmetric copy.
+Every figure of the first table comes from `signoff run signoff/pepdbl.toml` (the run that
+`.ci/run` makes; on 2026-12-23 it took 8 min 41 s on 8 cores), with the drawn and extracted
+core (`make extract`, capacitance only) and lo_split and bias from their schematics. signoff's
+own table marks these rows "met on the schematic"; lo_split and bias have no layout, and
+each run folder's cells.spice holds the extracted core. Rows with mismatch take the
+worst of 16 fixed-seed samples at each of the five corners; the floor rows read the perfectly
+symmetric copy (schematic netlists). Extraction is capacitance only, so every extracted
+isolation figure is an upper bound: substrate and resistive coupling are not in it.
 
-| Row | Limit | Result (worst) | Where |
+| Row | Limit | Worst | Margin | Worst at | Netlist |
+|---|---|---|---|---|---|
+| function_tt: conversion gain, 3.5 GHz, -30 dBm, typical | >= 3 dB | 7.66 dB | 4.66 dB | tt | extracted core |
+| cg_3g5: conversion gain, 3.5 GHz, every corner | >= 3 dB | 5.42 dB | 2.42 dB | ss_hot | extracted core |
+| cg_2g3: conversion gain, 2.3 GHz, every corner | >= 0 dB | 6.68 dB | 6.68 dB | ss_hot | extracted core |
+| cg_5g8: conversion gain, 5.8 GHz, every corner | >= 0 dB | 2.21 dB | 2.21 dB | ss_hot | extracted core |
+| iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 71.3 dB (upper bound) | 31.3 dB | ss_cold, sample 8 | extracted core, C only |
+| iso_lo_rf: LO-to-RF isolation, 5.8 GHz | >= 45 dB | 75.6 dB (upper bound) | 30.6 dB | ss_hot, sample 9 | extracted core, C only |
+| psrr_if: 30 MHz supply tone to IF | >= 30 dB | 40.4 dB | 10.4 dB | ss_hot, sample 8 | extracted core |
+| floor_2lo_rf | >= 60 dB | 268 dB | 208 dB | tt | symmetric copy, schematic |
+| floor_lo_rf | >= 65 dB | 271 dB | 206 dB | tt | symmetric copy, schematic |
+| floor_psrr_if | >= 50 dB | 229 dB | 179 dB | tt | symmetric copy, schematic |
+| split_pm: phase margin of the splitter's loop | >= 45 deg | 116.7 deg | 71.7 deg | ff_cold | splitter schematic, extracted core as its load |
+| idd: supply current, LO running | <= 5 mA | 3.24 mA | 1.76 mA | tt | extracted core |
+| nf_ssb: SSB noise figure, 3.5 GHz (stretch, an estimate from .noise) | <= 20 dB | 21.7 dB | missed by 1.7 dB | tt | extracted core |
+| iip3: IIP3, 3.5 GHz (model) | >= -12 dBm | not built | | | |
+| model_cg_agree: model against transistors | <= 1 dB | not built | | | |
+
+`signoff run signoff/core.toml` (21 s on 8 cores) judges the drawn core alone: KLayout DRC
+with no violation, LVS (Magic and netgen) matched, pex matched, and core_cg_3g5 (conversion
+gain at 3.5 GHz inside the whole mixer, at least 3 dB) 5.42 dB at ss_hot, 2.42 dB over the
+limit; tt 7.66, ss_cold 8.91, ff_cold 7.85, ff_hot 5.88 dB. Both runs catch their planted
+fault: a slipped digit in the bias replica's mirror (`tests/faults/bias_replica_width.patch`,
+caught by idd: 8.0 mA) and a steering device drawn onto the wrong IF net
+(`tests/faults/layout_steering_drain.patch`, caught by lvs).
+
+The pepdbl run ends SIGNOFF OPEN and the core run SIGNOFF PASS: every miss and every part not
+built yet is listed, with its reason, in `signoff/pending`, which also lists the design
+targets that are still missed.
+
+Design targets beside the locked rows (`make review`, recorded in `doc/review-runs.md`, and
+`make crossings`, in `doc/range-crossings.md`; extracted core, splitter and bias schematic):
+
+| Target | Aim | Result | Where |
 |---|---|---|---|
-| Conversion gain, 3.5 GHz, -30 dBm, typical | >= 3 dB | 5.97 dB | tt |
-| Conversion gain, 3.5 GHz, every corner | >= 3 dB | 3.83 dB | ss_hot |
-| Conversion gain, 2.3 GHz, every corner | >= 0 dB | 4.15 dB | ss_hot |
-| Conversion gain, 5.8 GHz, every corner | >= 0 dB | 2.60 dB | ss_hot |
-| 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 85.8 dB | tt, sample 2 |
-| LO-to-RF isolation, 5.8 GHz | >= 45 dB | 85.4 dB | tt, sample 12 |
-| 30 MHz supply tone to IF | >= 30 dB | 36.7 dB | tt, sample 1 |
-| Floor, 2xLO-to-RF | >= 60 dB | 273 dB | tt, symmetric copy |
-| Floor, LO-to-RF | >= 65 dB | 269 dB | tt, symmetric copy |
-| Floor, supply rejection | >= 50 dB | 232 dB | tt, symmetric copy |
-| Supply current, LO running | <= 5 mA | 2.99 mA | tt |
-| SSB noise figure, 3.5 GHz (stretch, estimate from .noise) | <= 20 dB | 22.3 dB | tt |
-| IIP3, 3.5 GHz (model) | >= -12 dBm | not built | |
-| Model against transistors, gain at 3.5 GHz | <= 1 dB | not built | |
+| CG at 3.5 GHz, every corner | >= 4.5 dB | 5.42 dB | ss_hot (signoff run) |
+| CG at 2.3 and 5.8 GHz, every corner | >= 1.5 dB | 2.21 dB | ss_hot, 5.8 GHz (signoff run) |
+| CG lost from +4 to +2 dBm of LO | <= 1.5 dB | 1.14 dB tt, 0.99 dB ss_hot | make review |
+| LO peak over VREF - VGQ + 0.1 V, 1.14 and 2.89 GHz LO | >= 30 mV | 74.8 mV | ff_cold, 2.89 GHz |
+| LOP over LON at the quad gates | within 1 dB | -0.91 to +0.83 dB; 16 samples -0.99 to +0.92 dB; -1.37 dB at a range crossing (missed) | ss_cold and ff_hot; ss/1.26 V/-20 C |
+| LON phase error | <= 10 deg | 9.39 deg; 11.25 deg on the worst of 16 samples (missed) | ss_hot, 2.89 GHz |
+| VREF - VGQ over the gate peak | 0.5 to 0.7 | 0.43 to 0.53 (missed, traded for the LO-drop target) | every corner |
+| 2xLO common mode at the IF pins, tt | <= 15 mV | 12.8 mV at 3.5 GHz; 15.5 mV at 2.3 GHz (missed) | tt (signoff run) |
+| psrr_if, worst of 16 samples | >= 36 dB | 40.4 dB | ss_hot (signoff run) |
+| Supply current at tt | <= 4.5 mA | 3.24 mA | tt (signoff run) |
+| Quad gate and DP/DN wiring | 25 and 20 fF | 22.8 and 26.4 fF (DP/DN over) | `doc/layout.md` |
 
-The run ends SIGNOFF OPEN: every miss and every part not built yet is listed, with its
-reason, in `signoff/pending`.
-
-Conversion gain at 3.5 GHz against the plan's budget (schematic, same run):
+Against the plan's budget for conversion gain at 3.5 GHz (same signoff run, extracted core):
 
 | Corner | Budget | Result |
 |---|---|---|
-| tt | 7.6 dB | 5.97 dB |
-| ss_hot (ss, 1.14 V, 85 C, rppd low, cmim high) | >= 6 dB | 3.83 dB |
-| ss_cold (ss, 1.14 V, -20 C, rppd high, cmim high) | | 6.39 dB |
-| ff_cold (ff, 1.26 V, -20 C, rppd low, cmim low) | | 5.42 dB |
+| tt | 7.6 dB | 7.66 dB |
+| ss_hot (ss, 1.14 V, 85 C, rppd and cmim low) | >= 6 dB | 5.42 dB |
+| ss_cold (ss, 1.14 V, -20 C, rppd and cmim high) | | 8.91 dB |
+| ff_cold (ff, 1.26 V, -20 C, rppd and cmim low) | | 7.85 dB |
+| ff_hot (ff, 1.14 V, 85 C, rppd and cmim low) | | 5.88 dB |
 
-The gain falls short of the budget because the splitter delivers 0.38 to 0.43 V of LO at the
-quad gates at tt, where the budget assumed 0.45 V, and because the switches leave the
-commutation soft at that drive (`doc/review-runs.md`, `doc/failures.md`).
+ss_hot stays 0.58 dB below the budget's 6 dB; the locked row and the 4.5 dB target hold there.
+
+## Layout
+
+![layout of pepdbl_core](doc/layout.png)
+
+pepdbl_core, 117.0 x 102.2 um, drawn by `layout/pepdbl_core.tcl` with the kit's Magic device
+generators and rendered by `make layout-png` from build/layout/pepdbl_core.gds. The gm pair is
+interdigitated with dummies, each quad branch's three devices share the array's centroid, and
+the cell is mirror-symmetric about the IFP/IFN axis. `doc/layout.md` gives the floorplan and
+each net's extracted capacitance.
 
 ## Getting started
 
 On a machine with the tools below, two commands do everything, each building what it needs
-from source first:
+from source first (netlists, layout, extraction):
 
-    make typical    # the mixer at the typical corner: conversion gain at 2.3, 3.5 and 5.8 GHz, floors, supply current
+    make typical    # the mixer at the typical corner on the extracted core: gain at 2.3, 3.5 and 5.8 GHz, the measurement floors, supply current (30 s once built)
     make test       # the measurement code's tests (CI runs this too)
 
-`make review` runs the design-review benches and writes `doc/review-runs.md`. `.ci/run` is
-the whole CI: it installs what it needs, builds the netlists, runs the tests and then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On a clean
-clone with an empty HOME it took 109 s on 8 cores.
+`make review` runs the design-review benches and writes `doc/review-runs.md`; `make
+crossings` runs each block's shortest bench at the range crossings that the locked corners
+leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossings.md`).
+`.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
+from source, runs the tests and then `signoff run` on every configuration in `signoff/`
+(`pepdbl.toml`, the whole mixer; `core.toml`, the drawn core), and prints `signoff/pending`.
+@@CI@@
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`), Python 3 with NumPy and pytest, and `signoff`, the sign-off tool that judges the
-benches against the locked limits in `signoff/pepdbl.limits.toml`. Only SIGNOFF PASS, the
-last line of `signoff run`, is signed off.
+The project needs ngspice 45, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module, and
+`signoff`, the sign-off tool that judges the benches against the locked limits in
+`signoff/pepdbl.limits.toml` and `signoff/core.limits.toml` and checks the layout (DRC, LVS,
+extraction). Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Ports
 
 | Pin | Direction | DC at tt | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.2 V, 0 | one supply; substrate at VSS |
-| RFP, RFN | in | 0.53 V (VBRF) | 100 ohm differential rsil termination, also the transconductor's bias tee |
+| RFP, RFN | in | 0.535 V (VBRF) | 100 ohm differential rsil termination, also the transconductor's bias tee |
 | LO | in | 0 V | single-ended LO, 50 ohm rsil to VSS, AC-coupled into the splitter |
-| IFP, IFN | out | 0.62 V | differential IF, no buffer; drives 20 kOhm // 2 pF differential |
-| IREF | in | 0.47 V | 20 uA reference current into the bias generator |
+| IFP, IFN | out | 0.697 V | differential IF, no buffer; drives 20 kOhm // 2 pF differential |
+| IREF | in | 0.469 V | 20 uA reference current into the bias generator |
 | VBAL | in | 0.9 V nominal | gate bias of the splitter's balance device (the trim point) |
 
-The DC levels are the means over the last 100 ns of the tt conv run (RF, IF) and of a hand run
-of the tt current deck with the IREF node saved (IREF).
+The DC levels are the means over the last 100 ns of the tt conv run of the signoff run above
+(RF, IF) and of a hand run of its tt current deck with the IREF node saved (IREF).
 
 ## Test conditions
 
 Every bench drives the mixer as in `benches/surroundings.spice`: RF from two antiphase 50 ohm
 sources (an ideal balun) through DC blocks, at the available power prf; LO from a 50 ohm
-source at +4 dBm available for every bench, at (frf - 20 MHz)/2; IREF 20 uA from a source with
-1 MOhm // 1 pF; VBAL at its nominal 0.9 V through 1 kOhm; the supply through 0.5 ohm; the next
-stage, 20 kOhm // 2 pF differential, on IF. Each transient settles for 100 ns and then records
-two 100 ns windows, sampled every 10 ps. Every tone is on a 10 MHz grid, so each window holds
-whole periods and `pepdbl/measure.py` reads single DFT bins. A leak is the larger of its
-differential bin and that bin's change between the windows, so no figure claims to resolve
-what the method can't.
+source at +4 dBm available (plo) for every bench, at (frf - 20 MHz)/2; IREF 20 uA from a
+source with 1 MOhm // 1 pF; VBAL at its nominal 0.9 V through 1 kOhm; the supply through
+0.5 ohm; the next stage, 20 kOhm // 2 pF differential, on IF. Each transient settles for
+100 ns and then records two 100 ns windows, sampled every 10 ps. Every tone is on a 10 MHz
+grid, so each window holds whole periods and `pepdbl/measure.py` reads single DFT bins. A leak
+is the larger of its differential bin and that bin's change between the windows, so no figure
+claims to resolve what the method can't.
 
 | Bench | Stimulus | Figures | Rows | Run time (one run, one thread) |
 |---|---|---|---|---|
-| conv | RF tone at frf, -30 dBm | cg_db | function_tt, cg_3g5, cg_2g3, cg_5g8 | 12 to 17 s |
-| leak | LO only, RF terminated; sym 0 or 1 | iso_lo_rf_db, iso_2lo_rf_db | iso_lo_rf, iso_2lo_rf, floor_lo_rf, floor_2lo_rf | 15 to 17 s |
-| supply | LO at 1.74 GHz, 10 mV at 30 MHz on VDD; sym 0 or 1 | psrr_if_db | psrr_if, floor_psrr_if | 12 to 13 s |
-| current | LO running, transient | idd_ma (VDD pin plus IREF) | idd | 12 s |
-| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate | nf_ssb (stretch) | 12 s |
-| review_lo | LO only | LO peaks, VREF - VGQ, balance, phase | design review R1, R6 | about 15 s |
-| review_headroom | RF tone at 3.5 GHz | saturation margin of each core device | design review R4 | about 15 s |
+| conv | RF tone at frf, -30 dBm | cg_db, if_cm_2lo_mv (2xLO common mode at the IF pins) | function_tt, cg_3g5, cg_2g3, cg_5g8; core_cg_3g5 in core.toml (`benches/core_conv.sp`) | 18 to 27 s |
+| leak | LO only, RF terminated; sym 0 or 1 | iso_lo_rf_db, iso_2lo_rf_db | iso_lo_rf, iso_2lo_rf, floor_lo_rf, floor_2lo_rf | 20 to 31 s |
+| supply | LO at 1.74 GHz, 10 mV at 30 MHz on VDD; sym 0 or 1 | psrr_if_db | psrr_if, floor_psrr_if | 16 to 25 s |
+| current | LO running, transient | idd_ma (VDD pin plus IREF) | idd | 16 s |
+| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate | nf_ssb (stretch) | 16 s |
+| stab | .ac, the splitter's loop broken at its 0 V probe (Tian's two injections), with the LO source, the quad and the rest of the mixer around it | pm_deg, crossover, loop gain at 1.14 and 2.89 GHz; gm_db where the phase reaches -180 deg (at no corner up to 100 GHz, which the bench notes) | split_pm | 0.3 to 0.5 s |
+| review_lo | LO only | LO peaks, VREF - VGQ and its ratio to the gate peak, balance, phase, harmonics | design review R1, R6 (make review, make crossings) | 16 to 32 s |
+| review_headroom | RF tone at 3.5 GHz, schematic | saturation margin of each core device | design review R4 (make review) | 16 to 17 s |
 
-The run times were read from the run folders of the `signoff run` above (8 runs at a time on
-8 cores; the whole `signoff run` took 90 s). Halving the time step to 5 ps moved the conversion gain at
-5.8 GHz, tt, by 0.07 dB (a hand run of the same deck). The noise figure is an estimate: ngspice
-has no periodic noise analysis, so each of 8 LO phases over a quarter period is frozen by a DC
-current into each quad gate net (an ideal current source adds no noise), the output noise
-density at 20 MHz is averaged, and the result is referred to the conversion gain that the
-same deck measures.
+The run times were read from the run folders of the signoff runs above (8 runs at a time on
+8 cores), of `make review` and of `make crossings`; a conv run on the extracted core took
+15.4 to 16.2 s in the core run. Halving the time step to 5 ps moved the conversion gain at
+5.8 GHz, tt, by 0.07 dB (a hand run of the same deck on the first cut's schematic). The noise
+figure is an estimate: ngspice has no periodic noise analysis, so each of 8 LO phases over a
+quarter period is frozen by a DC current into each quad gate net (an ideal current source
+adds no noise), the output noise density at 20 MHz is averaged, and the result is referred to
+the conversion gain that the same deck measures.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | the five leaf cells, xschem schematics and symbols |
-| `spice/` | `pepdbl.spice` (the top), `pepdbl_core.spice` (rf_gm, quad, if_load), `pepdbl_sym.spice` (the symmetric copy, written by make) |
+| `spice/` | `pepdbl.spice` (the top), `pepdbl_core.spice` (rf_gm, quad, if_load) |
+| `layout/` | `pepdbl_core.tcl` (the drawn core, Magic), `extblock.py`, `extract.tcl` and `subckt.py` (the merged extraction), `render.py` (the PNG) |
 | `benches/` | ngspice decks and their shared surroundings |
 | `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures) |
-| `tests/` | pytest tests of the measurement code; own inputs in `tests/cases/` |
-| `signoff/` | `pepdbl.toml`, the locked `pepdbl.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst` (design-review table), `review-runs.md`, `failures.md` |
+| `tests/` | pytest tests of the measurement code; own inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | `pepdbl.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
+| `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings` (not a sign-off configuration) |
+| `doc/` | `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md` |
