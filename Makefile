@@ -82,10 +82,11 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 JOBS ?=
 review: deps all
 	{ echo "# Design-review runs"; echo; \
-	  echo "Written by \`make review\`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. The mismatch lines give each figure's range over 16 samples. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic)."; echo; \
+	  echo "Written by \`make review\`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. The mismatch lines give each figure's range over 16 samples; the vbal lines put the balance pin at the ends of its trim range. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic)."; echo; \
 	  echo '```'; \
 	  signoff sim signoff/pepdbl.toml review_lo --corner $(CORNERS) --at frf=2.3e9,5.8e9 $(JOBS) | grep '^review_'; \
 	  signoff sim signoff/pepdbl.toml review_lo --corner ss_hot,ss_cold,ff_hot --at frf=2.3e9,5.8e9 --samples 16 $(JOBS) | grep '^review_'; \
+	  signoff sim signoff/pepdbl.toml review_lo --corner ss_cold,ff_hot --at frf=2.3e9,5.8e9 --at vbal=0.6,1.2 $(JOBS) | grep '^review_'; \
 	  signoff sim signoff/pepdbl.toml stab --corner $(CORNERS) $(JOBS) | grep '^stab '; \
 	  signoff sim signoff/pepdbl.toml conv --corner tt,ss_hot --at frf=3.5e9 --at plo=4,2 $(JOBS) | grep '^conv '; \
 	  signoff sim signoff/pepdbl.toml review_headroom --corner ss_cold,ss_hot --schematic $(JOBS) | grep '^review_'; \

@@ -31,12 +31,12 @@ C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RN w=1e-6 l=4.7e-6 model=rppd body=VDD sp
 C {lab_pin.sym} 780 -30 0 1 {name=l11 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 780 30 0 1 {name=l12 sig_type=std_logic lab=CT}
 T {equal to RP} 800 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 300 0 0 {name=CIFP model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 300 0 0 {name=CIFP model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 270 0 1 {name=l17 sig_type=std_logic lab=IFP}
 C {lab_pin.sym} 520 330 0 1 {name=l18 sig_type=std_logic lab=VDD}
-T {0.76 pF to VDD: shorts the 2xLO common mode, 10 kOhm at 20 MHz;} 540 290 0 0 0.2 0.2 {}
+T {0.86 pF to VDD: shorts the 2xLO common mode, 9.2 kOhm at 20 MHz;} 540 290 0 0 0.2 0.2 {}
 T {VDD, not VSS, since the IF common mode follows VDD} 540 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 300 0 0 {name=CIFN model=cap_cmim w=22.5e-6 l=22.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 300 0 0 {name=CIFN model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 270 0 1 {name=l19 sig_type=std_logic lab=IFN}
 C {lab_pin.sym} 780 330 0 1 {name=l20 sig_type=std_logic lab=VDD}
 T {equal to CIFP} 800 290 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ set cc_w 32;   set cc_l 32                 ;# xccp, xccn lo coupling, bottom pla
 
 # bleed sources and if caps; 0 leaves them out
 set bleed 1; set bl_w 24; set bl_l 0.5; set bl_ng 8  ;# pmos from vdd on dp, dn, gate vbld
-set ifcap 1; set ci_w 22.5; set ci_l 22.5          ;# cmim from ifp, ifn to vdd
+set ifcap 1; set ci_w 24;   set ci_l 24            ;# cmim from ifp, ifn to vdd
 
 # fingers per drawn unit; the quad has four units a device
 set gm_nf 2

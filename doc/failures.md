@@ -30,6 +30,11 @@ runs, with first-cut core netlists as the load, made while it was designed.
   bias diode of one 3 um finger.
 - **IF caps of 0.49 pF.** 16.6 mV of 2xLO common mode at the IF pins at tt, 3.5 GHz, against the
   15 mV aimed at (conv at tt). Fix: 0.76 pF, 12.5 mV, for 0.1 dB of gain.
+- **IF caps of 0.76 pF (22.5 um).** 15.5 mV of 2xLO common mode at tt, 2.3 GHz, and 16.3 mV at
+  ss_hot (conv in `signoff run signoff/pepdbl.toml`, extracted core): at the bottom of the band
+  the 2xLO is lowest and the caps short it least. Fix: 0.86 pF (24 um), 14.0 mV at tt and
+  14.7 mV at ss_hot, 2.3 GHz, for 0.04 dB of gain at 3.5 GHz (`signoff sim signoff/pepdbl.toml
+  conv --corner tt,ss_hot --at frf=2.3e9,3.5e9`).
 - **VREF - VGQ of 0.20 V with the bleed.** CG at 3.5 GHz fell 1.54 dB from +4 to +2 dBm of LO at
   tt, against 1.5 dB (7.95 and 6.41 dB, `signoff sim signoff/pepdbl.toml conv --corner tt,ss_hot
   --at frf=3.5e9 --at plo=4,2`). CG at +4 dBm hardly depends on the offset, while the loss at
