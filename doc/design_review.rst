@@ -29,8 +29,8 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
        rppd that matches LON's delay; requirement stated on each phase's upward peak
      - ``review_lo`` at 1.14 and 2.89 GHz, every corner (make review): peak against
        VREF - VGQ + 0.1 V, balance, phase error
-     - closed at the locked corners (make review, extracted core): peak margin 74.8 mV or
-       more, balance within -0.91 to +0.83 dB, phase error at most 9.39 deg (ss_hot, 2.89 GHz);
+     - closed at the locked corners (make review, extracted core): peak margin 75.3 mV or
+       more, balance within -0.91 to +0.83 dB, phase error at most 9.40 deg (ss_hot, 2.89 GHz);
        open at two range crossings and on mismatch samples, see R30 and ``doc/range-crossings.md``
    * - R2
      - LO power left free while the duty depends on it
@@ -54,7 +54,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
        L = 0.5 um at low overdrive
      - ``review_headroom`` at ss_cold (make review): least Vds - Vdsat of each core device
      - closed: at ss_cold and ss_hot every core device keeps Vds above Vdsat over the whole
-       transient, least 5.9 mV (switch MAP, ss_cold; make review, schematic)
+       transient, least 6.9 mV (switch MAP, ss_cold; make review, schematic)
    * - R5
      - supply ripple reaches LON only, so symmetry does not protect psrr_if
      - a 4% branch mismatch turns the LON ripple into 28 to 31 dB against the 30 dB limit
@@ -62,7 +62,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - splitter pull-up gate held to VDD; tone at the quad gates at least 15 dB below the
        pin
      - psrr_if, 16 samples at every corner (signoff run)
-     - closed: psrr_if worst of 16 samples 40.4 dB (ss_hot), 42.9 dB at ss_cold (signoff
+     - closed: psrr_if worst of 16 samples 41.2 dB (ss_hot), 42.9 dB at ss_cold (signoff
        run, extracted core); see R17
    * - R6
      - the duty is set by VREF - VGQ, which nothing checks or ties to the LO amplitude
@@ -116,7 +116,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - high
      - more LO at the quad gates or switches that need less
      - CG at +4 and +2 dBm, tt and ss_hot (make review); target at most 1.5 dB lost
-     - closed: 1.14 dB lost at tt (7.66 to 6.52 dB), 0.99 dB at ss_hot (5.42 to 4.43 dB)
+     - closed: 1.13 dB lost at tt (7.62 to 6.49 dB), 0.99 dB at ss_hot (5.39 to 4.40 dB)
        (make review, extracted core)
    * - R13
      - extraction alone can take CG below 3 dB
@@ -125,7 +125,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - CG at least 4.5 dB on the schematic before drawing; coupling cmim bottom plates on
        the LOP and LON side; wiring budget 25 fF per gate net, 20 fF per DP/DN net
      - conv on the extracted core at every corner (cg_3g5, core_cg_3g5)
-     - closed: cg_3g5 worst 5.42 dB at ss_hot on the extracted core (signoff run), 2.42 dB
+     - closed: cg_3g5 worst 5.39 dB at ss_hot on the extracted core (signoff run), 2.39 dB
        over the limit; core_cg_3g5 the same (``signoff run signoff/core.toml``)
    * - R14
      - 2xLO common mode at the IF pins
@@ -133,9 +133,10 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - medium
      - common-mode filtering at the IF pins; target at most 15 mV peak
      - IF common mode at 2xLO from the conv run
-     - met at 3.5 GHz, 12.8 mV peak at tt; open at 2.3 GHz, where the 2xLO is lowest and
-       the IF caps filter least: 15.5 mV at tt and 16.3 mV at ss_hot (conv in the signoff
-       run, extracted core); listed in signoff/pending
+     - closed: 0.86 pF from each IF pin to VDD; 11.5 mV peak at tt, 3.5 GHz and 14.0 mV at
+       tt, 2.3 GHz, where the 2xLO is lowest and the caps short it least; 14.7 mV at ss_hot,
+       2.3 GHz, the worst corner (conv in the signoff run, extracted core); at most 14.0 mV
+       at the range crossings (make crossings)
    * - R15
      - RF feedthrough to IF from the quad's duty
      - tt: 0.22 mV of RF at the differential IF for 13.9 mV at the RF pins
@@ -150,7 +151,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - medium
      - a faster loop or matched active stages for both phases; stability shown by a row
      - split_pm (bench stab) at every corner; R1 balance at every corner
-     - open: loop gain -0.73 to -1.99 dB at 1.14 GHz and -7.3 to -8.1 dB at 2.89 GHz
+     - open: loop gain -0.72 to -1.99 dB at 1.14 GHz and -7.3 to -8.1 dB at 2.89 GHz
        (stab, make review); split_pm 116.7 deg worst, and no gain margin to read: the loop
        phase stays above -180 deg up to 100 GHz (-141.7 deg there at ff_cold); the balance is held by the cmim ratio
        across R4 and C2 instead, which misses at two range crossings (R1); listed in
@@ -163,7 +164,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - psrr_if, 16 samples at every corner (signoff run)
      - closed: the splitter's pull-up ran out of headroom on LON's upward peak at ss_cold;
        a level-shift current into the summing node (M6) gives it room; psrr_if worst of 16
-       samples 40.4 to 45.8 dB over the five corners (signoff run, extracted core)
+       samples 41.2 to 47.0 dB over the five corners (signoff run, extracted core)
    * - R18
      - the worst gain corner lay outside the locked corners
      - ss_hot with cmim bcs: 3.39 dB; ff, 85 C, 1.14 V, passives bcs: 3.65 dB
@@ -187,7 +188,7 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - VREF - VGQ as a resistor ratio or tracking the LO amplitude
      - R1 and R6 check at the range crossings (``doc/range-crossings.md``)
      - not mended, its failing case passes: ff_cold with rppd wcs, 5.8 GHz: ratio 0.54,
-       peak margin 77.5 mV (make crossings, extracted core); the offset is still one absolute
+       peak margin 77.6 mV (make crossings, extracted core); the offset is still one absolute
        rppd, so ``make crossings`` stays recorded
 
 
@@ -215,7 +216,7 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - L = 0.5 um, W about 25 um at a larger overdrive (15 fF on DP); the noise at a fixed
        current is set by the overdrive, not the length
      - cg_5g8 at every corner (signoff run)
-     - closed: bleed 24/0.5 um; cg_5g8 worst 2.21 dB at ss_hot (signoff run, extracted
+     - closed: bleed 24/0.5 um; cg_5g8 worst 2.18 dB at ss_hot (signoff run, extracted
        core)
    * - R22
      - the bleed bias must follow VDD
@@ -233,7 +234,7 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - centre VREF - VGQ nearer 0.45 of the +4 dBm peak (-1.17 and -1.21 dB), weighed
        against the duty range of R6
      - CG at +4 and +2 dBm (make review)
-     - closed: VREF - VGQ 0.19 V; 1.14 and 0.99 dB lost (make review), at the cost of R6's
+     - closed: VREF - VGQ 0.19 V; 1.13 and 0.99 dB lost (make review), at the cost of R6's
        ratio
    * - R24
      - narrower switches cost gain at the same gate swing
@@ -248,7 +249,7 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - low
      - 0.6 to 0.7 pF a side (12.8 mV, -0.12 dB at 20 MHz)
      - IF common mode at 2xLO from the conv run
-     - closed: 0.76 pF a side, 12.8 mV at tt, 3.5 GHz (make review)
+     - closed: 0.86 pF a side, 11.5 mV at tt, 3.5 GHz (make review); see R14
    * - R26
      - the balance pin has almost no trim range at ss_cold
      - ss_cold: a 0.15/1 um device reaches 9.3 uS with VBAL at 1.2 V, 1.6% of the feedback
@@ -258,7 +259,9 @@ ideal 0.4 V LO drives on a core rebuilt from the plan's numbers.
      - refer the pin's nominal voltage to a replica of the inverter's Vgs plus a fixed
        overdrive
      - balance trim range at ss_cold and ff_hot (``review_lo`` with VBAL swept)
-     - open: the trim range is not run; listed in signoff/pending
+     - open: with VBAL from 0.6 to 1.2 V the balance moves 0.31 dB at ss_cold and 0.33 dB
+       at ff_hot at 1.14 GHz LO, and 0.10 and 0.09 dB at 2.89 GHz (make review), too little
+       to trim the 1.37 dB at the range crossings; listed in signoff/pending
 
 
 The third cut adds a level-shift current source (M6) at the splitter's summing node, with R3
@@ -286,7 +289,7 @@ run of the whole mixer.
      - high
      - M6 of about 10/0.5 um for 140 mV of headroom; a block bench for LON's envelope
      - psrr_if, 16 samples at every corner (signoff run)
-     - no change: the whole mixer measures 42.9 dB at ss_cold and 40.4 dB worst (ss_hot,
+     - no change: the whole mixer measures 42.9 dB at ss_cold and 41.2 dB worst (ss_hot,
        signoff run, extracted core), so the hand scaling does not hold; why the figure rose
        more than LON's envelope fell is not established (``doc/failures.md``)
    * - R28
@@ -295,7 +298,7 @@ run of the whole mixer.
      - low
      - re-run iso_lo_rf and iso_2lo_rf with 16 samples at every corner
      - iso_lo_rf, iso_2lo_rf (signoff run)
-     - closed: iso_2lo_rf 71.3 dB (ss_cold), iso_lo_rf 75.6 dB (ss_hot), worst of 16
+     - closed: iso_2lo_rf 72.4 dB (ss_cold), iso_lo_rf 76.2 dB (ss_hot), worst of 16
        samples, extracted core (capacitance only, an upper bound)
    * - R29
      - the shift moves LON's low point toward M2's triode region
@@ -304,13 +307,13 @@ run of the whole mixer.
      - low
      - keep the low point above M2's Vdsat if M6 grows, or lower M3's overdrive
      - LO harmonics at the quad gates (``review_lo``, make review)
-     - closed, no change: M6 stays 5/0.5 um; harmonics at the gates at most 3.3%, and 3.6% on the worst
-       of 16 samples (make review, extracted core)
+     - closed, no change: M6 stays 5/0.5 um; harmonics at the gates at most 3.3%, and 3.65%
+       on the worst of 16 samples (make review, extracted core)
    * - R30
      - balance and phase are judged without mismatch, with little margin
      - ff_hot, 1.14 GHz: -0.87 dB (splitter alone), about -0.97 dB on the worst of 16
-       samples by hand; whole mixer, 16 samples: balance -0.99 dB at ss_cold, 2.89 GHz and
-       phase error up to 11.25 deg at ss_hot, 2.89 GHz (9.39 deg without mismatch)
+       samples by hand; whole mixer, 16 samples: balance -0.996 dB at ss_cold, 2.89 GHz and
+       phase error up to 11.27 deg at ss_hot, 2.89 GHz (9.40 deg without mismatch)
      - low
      - judge balance and phase on the worst sample; centre them with margin
      - ``review_lo`` with 16 samples at ss_hot, ss_cold and ff_hot (make review)

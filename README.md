@@ -13,7 +13,7 @@ specification that runs on transistors runs on its extraction.
  VDD ---+--------------------------------------------+------------------------+
         |                                            | if_load: PMOS pair,    |
   LO --+-- rsil 50 -- VSS               IFP <--------+ rppd centre tap,       +-------> IFN
-       |                                             | 0.76 pF cmim to VDD    |
+       |                                             | 0.86 pF cmim to VDD    |
      [cmim]  +------------- lo_split -------------+  | on each IF pin         |
        +---->| push-pull inverter at gain -1      |  +------------------------+
              | (M2, M3, rppd // cmim feedback),   |        ^          ^
@@ -35,7 +35,7 @@ specification that runs on transistors runs on its extraction.
 ## Results
 
 Every figure of the first table comes from `signoff run signoff/pepdbl.toml` (the run that
-`.ci/run` makes; on 2026-12-23 it took 8 min 41 s on 8 cores), with the drawn and extracted
+`.ci/run` makes; on 2026-12-23 it took 8 min 30 s on 8 cores), with the drawn and extracted
 core (`make extract`, capacitance only) and lo_split and bias from their schematics. signoff's
 own table marks these rows "met on the schematic"; lo_split and bias have no layout, and
 each run folder's cells.spice holds the extracted core. Rows with mismatch take the
@@ -45,15 +45,15 @@ isolation figure is an upper bound: substrate and resistive coupling are not in 
 
 | Row | Limit | Worst | Margin | Worst at | Netlist |
 |---|---|---|---|---|---|
-| function_tt: conversion gain, 3.5 GHz, -30 dBm, typical | >= 3 dB | 7.66 dB | 4.66 dB | tt | extracted core |
-| cg_3g5: conversion gain, 3.5 GHz, every corner | >= 3 dB | 5.42 dB | 2.42 dB | ss_hot | extracted core |
-| cg_2g3: conversion gain, 2.3 GHz, every corner | >= 0 dB | 6.68 dB | 6.68 dB | ss_hot | extracted core |
-| cg_5g8: conversion gain, 5.8 GHz, every corner | >= 0 dB | 2.21 dB | 2.21 dB | ss_hot | extracted core |
-| iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 71.3 dB (upper bound) | 31.3 dB | ss_cold, sample 8 | extracted core, C only |
-| iso_lo_rf: LO-to-RF isolation, 5.8 GHz | >= 45 dB | 75.6 dB (upper bound) | 30.6 dB | ss_hot, sample 9 | extracted core, C only |
-| psrr_if: 30 MHz supply tone to IF | >= 30 dB | 40.4 dB | 10.4 dB | ss_hot, sample 8 | extracted core |
-| floor_2lo_rf | >= 60 dB | 268 dB | 208 dB | tt | symmetric copy, schematic |
-| floor_lo_rf | >= 65 dB | 271 dB | 206 dB | tt | symmetric copy, schematic |
+| function_tt: conversion gain, 3.5 GHz, -30 dBm, typical | >= 3 dB | 7.62 dB | 4.62 dB | tt | extracted core |
+| cg_3g5: conversion gain, 3.5 GHz, every corner | >= 3 dB | 5.39 dB | 2.39 dB | ss_hot | extracted core |
+| cg_2g3: conversion gain, 2.3 GHz, every corner | >= 0 dB | 6.65 dB | 6.65 dB | ss_hot | extracted core |
+| cg_5g8: conversion gain, 5.8 GHz, every corner | >= 0 dB | 2.18 dB | 2.18 dB | ss_hot | extracted core |
+| iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 72.4 dB (upper bound) | 32.4 dB | ss_cold, sample 8 | extracted core, C only |
+| iso_lo_rf: LO-to-RF isolation, 5.8 GHz | >= 45 dB | 76.2 dB (upper bound) | 31.2 dB | ss_hot, sample 4 | extracted core, C only |
+| psrr_if: 30 MHz supply tone to IF | >= 30 dB | 41.2 dB | 11.2 dB | ss_hot, sample 8 | extracted core |
+| floor_2lo_rf | >= 60 dB | 283 dB | 223 dB | tt | symmetric copy, schematic |
+| floor_lo_rf | >= 65 dB | 267 dB | 202 dB | tt | symmetric copy, schematic |
 | floor_psrr_if | >= 50 dB | 229 dB | 179 dB | tt | symmetric copy, schematic |
 | split_pm: phase margin of the splitter's loop | >= 45 deg | 116.7 deg | 71.7 deg | ff_cold | splitter schematic, extracted core as its load |
 | idd: supply current, LO running | <= 5 mA | 3.24 mA | 1.76 mA | tt | extracted core |
@@ -61,10 +61,10 @@ isolation figure is an upper bound: substrate and resistive coupling are not in 
 | iip3: IIP3, 3.5 GHz (model) | >= -12 dBm | not built | | | |
 | model_cg_agree: model against transistors | <= 1 dB | not built | | | |
 
-`signoff run signoff/core.toml` (21 s on 8 cores) judges the drawn core alone: KLayout DRC
+`signoff run signoff/core.toml` (about 30 s on 8 cores) judges the drawn core alone: KLayout DRC
 with no violation, LVS (Magic and netgen) matched, pex matched, and core_cg_3g5 (conversion
-gain at 3.5 GHz inside the whole mixer, at least 3 dB) 5.42 dB at ss_hot, 2.42 dB over the
-limit; tt 7.66, ss_cold 8.91, ff_cold 7.85, ff_hot 5.88 dB. Both runs catch their planted
+gain at 3.5 GHz inside the whole mixer, at least 3 dB) 5.39 dB at ss_hot, 2.39 dB over the
+limit; tt 7.62, ss_cold 8.86, ff_cold 7.81, ff_hot 5.85 dB. Both runs catch their planted
 fault: a slipped digit in the bias replica's mirror (`tests/faults/bias_replica_width.patch`,
 caught by idd: 8.0 mA) and a steering device drawn onto the wrong IF net
 (`tests/faults/layout_steering_drain.patch`, caught by lvs).
@@ -78,15 +78,15 @@ Design targets beside the locked rows (`make review`, recorded in `doc/review-ru
 
 | Target | Aim | Result | Where |
 |---|---|---|---|
-| CG at 3.5 GHz, every corner | >= 4.5 dB | 5.42 dB | ss_hot (signoff run) |
-| CG at 2.3 and 5.8 GHz, every corner | >= 1.5 dB | 2.21 dB | ss_hot, 5.8 GHz (signoff run) |
-| CG lost from +4 to +2 dBm of LO | <= 1.5 dB | 1.14 dB tt, 0.99 dB ss_hot | make review |
-| LO peak over VREF - VGQ + 0.1 V, 1.14 and 2.89 GHz LO | >= 30 mV | 74.8 mV | ff_cold, 2.89 GHz |
-| LOP over LON at the quad gates | within 1 dB | -0.91 to +0.83 dB; 16 samples -0.99 to +0.92 dB; -1.37 dB at a range crossing (missed) | ss_cold and ff_hot; ss/1.26 V/-20 C |
-| LON phase error | <= 10 deg | 9.39 deg; 11.25 deg on the worst of 16 samples (missed) | ss_hot, 2.89 GHz |
+| CG at 3.5 GHz, every corner | >= 4.5 dB | 5.39 dB | ss_hot (signoff run) |
+| CG at 2.3 and 5.8 GHz, every corner | >= 1.5 dB | 2.18 dB | ss_hot, 5.8 GHz (signoff run) |
+| CG lost from +4 to +2 dBm of LO | <= 1.5 dB | 1.13 dB tt, 0.99 dB ss_hot | make review |
+| LO peak over VREF - VGQ + 0.1 V, 1.14 and 2.89 GHz LO | >= 30 mV | 75.3 mV | ff_cold, 2.89 GHz |
+| LOP over LON at the quad gates | within 1 dB | -0.91 to +0.83 dB; 16 samples -0.996 to +0.92 dB; -1.37 dB at a range crossing (missed) | ss_cold and ff_hot; ss/1.26 V/-20 C |
+| LON phase error | <= 10 deg | 9.40 deg; 11.27 deg on the worst of 16 samples (missed) | ss_hot, 2.89 GHz |
 | VREF - VGQ over the gate peak | 0.5 to 0.7 | 0.43 to 0.53 (missed, traded for the LO-drop target) | every corner |
-| 2xLO common mode at the IF pins, tt | <= 15 mV | 12.8 mV at 3.5 GHz; 15.5 mV at 2.3 GHz (missed) | tt (signoff run) |
-| psrr_if, worst of 16 samples | >= 36 dB | 40.4 dB | ss_hot (signoff run) |
+| 2xLO common mode at the IF pins, tt | <= 15 mV | 11.5 mV at 3.5 GHz, 14.0 mV at 2.3 GHz; 14.7 mV at ss_hot, 2.3 GHz | tt (signoff run) |
+| psrr_if, worst of 16 samples | >= 36 dB | 41.2 dB | ss_hot (signoff run) |
 | Supply current at tt | <= 4.5 mA | 3.24 mA | tt (signoff run) |
 | Quad gate and DP/DN wiring | 25 and 20 fF | 22.8 and 26.4 fF (DP/DN over) | `doc/layout.md` |
 
@@ -94,19 +94,19 @@ Against the plan's budget for conversion gain at 3.5 GHz (same signoff run, extr
 
 | Corner | Budget | Result |
 |---|---|---|
-| tt | 7.6 dB | 7.66 dB |
-| ss_hot (ss, 1.14 V, 85 C, rppd and cmim low) | >= 6 dB | 5.42 dB |
-| ss_cold (ss, 1.14 V, -20 C, rppd and cmim high) | | 8.91 dB |
-| ff_cold (ff, 1.26 V, -20 C, rppd and cmim low) | | 7.85 dB |
-| ff_hot (ff, 1.14 V, 85 C, rppd and cmim low) | | 5.88 dB |
+| tt | 7.6 dB | 7.62 dB |
+| ss_hot (ss, 1.14 V, 85 C, rppd and cmim low) | >= 6 dB | 5.39 dB |
+| ss_cold (ss, 1.14 V, -20 C, rppd and cmim high) | | 8.86 dB |
+| ff_cold (ff, 1.26 V, -20 C, rppd and cmim low) | | 7.81 dB |
+| ff_hot (ff, 1.14 V, 85 C, rppd and cmim low) | | 5.85 dB |
 
-ss_hot stays 0.58 dB below the budget's 6 dB; the locked row and the 4.5 dB target hold there.
+ss_hot stays 0.61 dB below the budget's 6 dB; the locked row and the 4.5 dB target hold there.
 
 ## Layout
 
 ![layout of pepdbl_core](doc/layout.png)
 
-pepdbl_core, 117.0 x 102.2 um, drawn by `layout/pepdbl_core.tcl` with the kit's Magic device
+pepdbl_core, 117.0 x 102.9 um, drawn by `layout/pepdbl_core.tcl` with the kit's Magic device
 generators and rendered by `make layout-png` from build/layout/pepdbl_core.gds. The gm pair is
 interdigitated with dummies, each quad branch's three devices share the array's centroid, and
 the cell is mirror-symmetric about the IFP/IFN axis. `doc/layout.md` gives the floorplan and
@@ -126,7 +126,9 @@ leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossi
 `.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
 from source, runs the tests and then `signoff run` on every configuration in `signoff/`
 (`pepdbl.toml`, the whole mixer; `core.toml`, the drawn core), and prints `signoff/pending`.
-@@CI@@
+On 8 cores its two sign-off runs take 8 min 30 s (pepdbl.toml) and about 30 s (core.toml), and
+the build and tests well under a minute, so the whole CI takes about 10 minutes, against the
+30 minutes it aims at.
 
 The project needs ngspice 45, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module, and
@@ -162,18 +164,18 @@ claims to resolve what the method can't.
 
 | Bench | Stimulus | Figures | Rows | Run time (one run, one thread) |
 |---|---|---|---|---|
-| conv | RF tone at frf, -30 dBm | cg_db, if_cm_2lo_mv (2xLO common mode at the IF pins) | function_tt, cg_3g5, cg_2g3, cg_5g8; core_cg_3g5 in core.toml (`benches/core_conv.sp`) | 18 to 27 s |
+| conv | RF tone at frf, -30 dBm | cg_db, if_cm_2lo_mv (2xLO common mode at the IF pins) | function_tt, cg_3g5, cg_2g3, cg_5g8; core_cg_3g5 in core.toml (`benches/core_conv.sp`) | 16 to 27 s |
 | leak | LO only, RF terminated; sym 0 or 1 | iso_lo_rf_db, iso_2lo_rf_db | iso_lo_rf, iso_2lo_rf, floor_lo_rf, floor_2lo_rf | 20 to 31 s |
 | supply | LO at 1.74 GHz, 10 mV at 30 MHz on VDD; sym 0 or 1 | psrr_if_db | psrr_if, floor_psrr_if | 16 to 25 s |
-| current | LO running, transient | idd_ma (VDD pin plus IREF) | idd | 16 s |
-| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate | nf_ssb (stretch) | 16 s |
+| current | LO running, transient | idd_ma (VDD pin plus IREF) | idd | 16 to 18 s |
+| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate | nf_ssb (stretch) | 16 to 17 s |
 | stab | .ac, the splitter's loop broken at its 0 V probe (Tian's two injections), with the LO source, the quad and the rest of the mixer around it | pm_deg, crossover, loop gain at 1.14 and 2.89 GHz; gm_db where the phase reaches -180 deg (at no corner up to 100 GHz, which the bench notes) | split_pm | 0.3 to 0.5 s |
 | review_lo | LO only | LO peaks, VREF - VGQ and its ratio to the gate peak, balance, phase, harmonics | design review R1, R6 (make review, make crossings) | 16 to 32 s |
-| review_headroom | RF tone at 3.5 GHz, schematic | saturation margin of each core device | design review R4 (make review) | 16 to 17 s |
+| review_headroom | RF tone at 3.5 GHz, schematic | saturation margin of each core device | design review R4 (make review) | 16 to 19 s |
 
 The run times were read from the run folders of the signoff runs above (8 runs at a time on
 8 cores), of `make review` and of `make crossings`; a conv run on the extracted core took
-15.4 to 16.2 s in the core run. Halving the time step to 5 ps moved the conversion gain at
+15.4 to 18.6 s in the core runs. Halving the time step to 5 ps moved the conversion gain at
 5.8 GHz, tt, by 0.07 dB (a hand run of the same deck on the first cut's schematic). The noise
 figure is an estimate: ngspice has no periodic noise analysis, so each of 8 LO phases over a
 quarter period is frozen by a DC current into each quad gate net (an ideal current source

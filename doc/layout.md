@@ -23,7 +23,7 @@ The figure is the drawn layout, build/layout/pepdbl_core.gds from `make layout`,
 
 ## Floorplan
 
-The cell is 117.0 x 102.2 um (11956 um2, the bounding box of build/layout/pepdbl_core.gds),
+The cell is 117.0 x 102.9 um (12043 um2, the bounding box of build/layout/pepdbl_core.gds),
 mirror-symmetric about its vertical centre line, with the P half on the left and the N half
 on the right. From the bottom:
 
@@ -38,7 +38,7 @@ on the right. From the bottom:
   mirror images to its right.
 - The PMOS block in one n-well with a 1 um well-tie ring: the bleed row (MBLEEDP and
   MBLEEDN, 8 fingers of 3/0.5 um each, gates on a VBLD channel), a tie, load row 2, the CT channel,
-  load row 1, with RP and RN beside it, and the IF caps CIFP and CIFN (22.5 um, top plate on the
+  load row 1, with RP and RN beside it, and the IF caps CIFP and CIFN (24 um, top plate on the
   IF track, bottom plate on the well tie at VDD) beside the load.
 
 Units are the generators' devices with 2 fingers (gm, quad, bleed) or 4 (load), in rows with a
@@ -90,10 +90,10 @@ signoff/core.toml pepdbl_core`, which keeps those bodies apart, gives GP 20.0 an
 | GN | 22.9 fF | 10.8 fF | GP 2.8, VREF 2.6, LON 2.5 fF | 25 fF |
 | DP | 26.4 fF | 6.2 fF | DN 5.7, IFP 4.0, IFN 2.2 fF | 20 fF |
 | DN | 26.3 fF | 6.3 fF | DP 5.7, IFN 4.2, IFP 2.1 fF | 20 fF |
-| IFP | 45.3 fF | 8.5 fF | VDD 15.4, CT 7.5, IFN 6.1 fF | |
-| IFN | 45.2 fF | 7.7 fF | VDD 15.5, CT 7.6, IFP 6.1 fF | |
-| LOP | 14.5 fF | 11.3 fF | GP 2.5, VGQ 0.5 fF | |
-| LON | 14.4 fF | 11.0 fF | GN 2.5, VGQ 0.7 fF | |
+| IFP | 45.6 fF | 8.7 fF | VDD 15.5, CT 7.5, IFN 6.1 fF | |
+| IFN | 45.6 fF | 7.9 fF | VDD 15.6, CT 7.6, IFP 6.1 fF | |
+| LOP | 14.3 fF | 10.9 fF | GP 2.5, VGQ 0.5 fF | |
+| LON | 14.2 fF | 10.6 fF | GN 2.5, VGQ 0.7 fF | |
 
 DP and DN exceed the 20 fF estimate by 6.4 fF. Their metal4 links now run on past the load
 to the bleed row; against the drawn core before the bleed (20.3 fF, `signoff extract` on that
@@ -101,14 +101,14 @@ layout), DP carries 6.1 fF more, 1.6 fF of it to DN and 1.1 fF to VSS. The
 extracted conversion gain still holds the margin that the estimate was for (README, results),
 so the excess is listed in signoff/pending rather than mended.
 
-`signoff run signoff/core.toml -j 8` (21 s on 8 cores, after `make all`):
+`signoff run signoff/core.toml -j 8` (about 30 s on 8 cores, after `make all`):
 
 | Check | Result |
 |---|---|
 | drc | pass, no violation of the kit's KLayout deck |
 | lvs | pass: Magic's extraction and the schematic (build/lvs/pepdbl_core.spice) match in netgen |
 | pex | pass: the merged extraction matches the schematic |
-| core_cg_3g5, extracted core inside the whole mixer | tt 7.66, ss_hot 5.42, ss_cold 8.91, ff_cold 7.85, ff_hot 5.88 dB (at least 3) |
+| core_cg_3g5, extracted core inside the whole mixer | tt 7.62, ss_hot 5.39, ss_cold 8.86, ff_cold 7.81, ff_hot 5.85 dB (at least 3) |
 | faults | layout_steering_drain caught by lvs |
 
-signoff reports the cell's area as 11956 um2 and its wiring as 301.8 fF.
+signoff reports the cell's area as 12043 um2 and its wiring as 303.0 fF.

@@ -1,33 +1,41 @@
 # Design-review runs
 
-Written by `make review`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. The mismatch lines give each figure's range over 16 samples. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic).
+Written by `make review`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. The mismatch lines give each figure's range over 16 samples; the vbal lines put the balance pin at the ends of its trim range. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic).
 
 ```
-review_lo tt frf=2300000000.0: lo_peak_p_v=0.4319, lo_peak_n_v=0.4198, vref_vgq_v=0.1862, lo_peak_margin_v=0.1335, lo_balance_db=-0.0039, lo_phase_error_deg=0.7526, lo_harmonic_pct=2.385, duty_ratio=0.4436
-review_lo tt frf=5800000000.0: lo_peak_p_v=0.3992, lo_peak_n_v=0.4083, vref_vgq_v=0.1865, lo_peak_margin_v=0.1127, lo_balance_db=-0.406, lo_phase_error_deg=3.5247, lo_harmonic_pct=2.5817, duty_ratio=0.4672
-review_lo ss_hot frf=2300000000.0: lo_peak_p_v=0.4348, lo_peak_n_v=0.3803, vref_vgq_v=0.1677, lo_peak_margin_v=0.1127, lo_balance_db=0.6853, lo_phase_error_deg=3.307, lo_harmonic_pct=2.5131, duty_ratio=0.4409
-review_lo ss_hot frf=5800000000.0: lo_peak_p_v=0.4082, lo_peak_n_v=0.3653, vref_vgq_v=0.1679, lo_peak_margin_v=0.0975, lo_balance_db=0.6539, lo_phase_error_deg=9.3872, lo_harmonic_pct=2.0683, duty_ratio=0.4595
-review_lo ss_cold frf=2300000000.0: lo_peak_p_v=0.4267, lo_peak_n_v=0.4128, vref_vgq_v=0.204, lo_peak_margin_v=0.1088, lo_balance_db=-0.3516, lo_phase_error_deg=2.1496, lo_harmonic_pct=2.9624, duty_ratio=0.4942
-review_lo ss_cold frf=5800000000.0: lo_peak_p_v=0.3867, lo_peak_n_v=0.4093, vref_vgq_v=0.2044, lo_peak_margin_v=0.0823, lo_balance_db=-0.9077, lo_phase_error_deg=2.9045, lo_harmonic_pct=2.3343, duty_ratio=0.5285
-review_lo ff_cold frf=2300000000.0: lo_peak_p_v=0.3659, lo_peak_n_v=0.3639, vref_vgq_v=0.1688, lo_peak_margin_v=0.0951, lo_balance_db=-0.0157, lo_phase_error_deg=0.8287, lo_harmonic_pct=2.0917, duty_ratio=0.4638
-review_lo ff_cold frf=5800000000.0: lo_peak_p_v=0.3438, lo_peak_n_v=0.3463, vref_vgq_v=0.1689, lo_peak_margin_v=0.0748, lo_balance_db=-0.1852, lo_phase_error_deg=3.5878, lo_harmonic_pct=2.2296, duty_ratio=0.4914
-review_lo ff_hot frf=2300000000.0: lo_peak_p_v=0.4346, lo_peak_n_v=0.3898, vref_vgq_v=0.1683, lo_peak_margin_v=0.1214, lo_balance_db=0.8321, lo_phase_error_deg=1.5191, lo_harmonic_pct=3.1305, duty_ratio=0.4319
-review_lo ff_hot frf=5800000000.0: lo_peak_p_v=0.4081, lo_peak_n_v=0.374, vref_vgq_v=0.1685, lo_peak_margin_v=0.1055, lo_balance_db=0.6407, lo_phase_error_deg=5.6857, lo_harmonic_pct=3.2674, duty_ratio=0.4507
-review_lo ss_hot frf=2300000000.0 mismatch: lo_peak_p_v=0.4337..0.4362(sigma 0.000645), lo_peak_n_v=0.3759..0.3838(sigma 0.00197), vref_vgq_v=0.1642..0.1707(sigma 0.00196), lo_peak_margin_v=0.1083..0.1186(sigma 0.00316), lo_balance_db=0.6054..0.7332(sigma 0.0414), lo_phase_error_deg=2.0471..4.2364(sigma 0.55), lo_harmonic_pct=2.257..2.7883(sigma 0.138), duty_ratio=0.429..0.4498(sigma 0.00621)
-review_lo ss_hot frf=5800000000.0 mismatch: lo_peak_p_v=0.4066..0.4091(sigma 0.000735), lo_peak_n_v=0.3631..0.3677(sigma 0.00137), vref_vgq_v=0.1644..0.1708(sigma 0.00194), lo_peak_margin_v=0.0941..0.1013(sigma 0.00208), lo_balance_db=0.5311..0.7433(sigma 0.0571), lo_phase_error_deg=7.1676..11.252(sigma 1.11), lo_harmonic_pct=1.8595..2.2098(sigma 0.0787), duty_ratio=0.4515..0.4681(sigma 0.00516)
-review_lo ss_cold frf=2300000000.0 mismatch: lo_peak_p_v=0.4256..0.4282(sigma 0.000735), lo_peak_n_v=0.4086..0.4158(sigma 0.0019), vref_vgq_v=0.1992..0.2087(sigma 0.00302), lo_peak_margin_v=0.1031..0.1165(sigma 0.00415), lo_balance_db=-0.4053..-0.3132(sigma 0.0278), lo_phase_error_deg=1.2638..3.4047(sigma 0.551), lo_harmonic_pct=2.678..3.2721(sigma 0.156), duty_ratio=0.4792..0.5069(sigma 0.00843)
-review_lo ss_cold frf=5800000000.0 mismatch: lo_peak_p_v=0.3846..0.3878(sigma 0.000925), lo_peak_n_v=0.408..0.4112(sigma 0.000968), vref_vgq_v=0.1997..0.2091(sigma 0.003), lo_peak_margin_v=0.0758..0.0866(sigma 0.00301), lo_balance_db=-0.9928..-0.8502(sigma 0.0413), lo_phase_error_deg=0.4033..4.7667(sigma 1.16), lo_harmonic_pct=2.2425..2.5473(sigma 0.0824), duty_ratio=0.5181..0.5428(sigma 0.00769)
-review_lo ff_hot frf=2300000000.0 mismatch: lo_peak_p_v=0.4334..0.4359(sigma 0.000662), lo_peak_n_v=0.3863..0.3928(sigma 0.00182), vref_vgq_v=0.1649..0.1714(sigma 0.00197), lo_peak_margin_v=0.1173..0.1267(sigma 0.00277), lo_balance_db=0.738..0.9154(sigma 0.0503), lo_phase_error_deg=0.2504..2.4666(sigma 0.586), lo_harmonic_pct=2.9454..3.6209(sigma 0.186), duty_ratio=0.4224..0.4402(sigma 0.00556)
-review_lo ff_hot frf=5800000000.0 mismatch: lo_peak_p_v=0.4064..0.4088(sigma 0.000736), lo_peak_n_v=0.3699..0.378(sigma 0.00218), vref_vgq_v=0.1652..0.1716(sigma 0.00196), lo_peak_margin_v=0.1013..0.1085(sigma 0.00244), lo_balance_db=0.4895..0.7628(sigma 0.0752), lo_phase_error_deg=3.3908..7.7491(sigma 1.27), lo_harmonic_pct=2.7774..3.5614(sigma 0.222), duty_ratio=0.4438..0.4602(sigma 0.0051)
-stab tt: pm_deg=119.8, crossover_ghz=0.8983, loop_gain_1g14_db=-1.6172, loop_gain_2g89_db=-7.7291
-stab ss_hot: pm_deg=120.28, crossover_ghz=0.8968, loop_gain_1g14_db=-1.5993, loop_gain_2g89_db=-8.0551
-stab ss_cold: pm_deg=121.08, crossover_ghz=0.8442, loop_gain_1g14_db=-1.9887, loop_gain_2g89_db=-7.6009
-stab ff_cold: pm_deg=116.71, crossover_ghz=1.0282, loop_gain_1g14_db=-0.7255, loop_gain_2g89_db=-7.2825
-stab ff_hot: pm_deg=119.21, crossover_ghz=0.9424, loop_gain_1g14_db=-1.2929, loop_gain_2g89_db=-7.8809
-conv tt frf=3500000000.0 plo=4.0 prf=-30: cg_db=7.6574, cg_settle_db=0.0042, if_cm_2lo_mv=12.774
-conv tt frf=3500000000.0 plo=2.0 prf=-30: cg_db=6.5217, cg_settle_db=-0.0029, if_cm_2lo_mv=8.6511
-conv ss_hot frf=3500000000.0 plo=4.0 prf=-30: cg_db=5.4185, cg_settle_db=0.0001, if_cm_2lo_mv=13.283
-conv ss_hot frf=3500000000.0 plo=2.0 prf=-30: cg_db=4.4253, cg_settle_db=-0.0004, if_cm_2lo_mv=9.2659
-review_headroom ss_cold: sat_margin_mp_v=0.0864, sat_margin_mn_v=0.0865, sat_margin_map_v=0.0059, sat_margin_mbp_v=0.0123, sat_margin_msp_v=0.0501, sat_margin_man_v=0.006, sat_margin_mbn_v=0.0123, sat_margin_msn_v=0.0501, sat_margin_mlp_v=0.3748, sat_margin_mln_v=0.3748, sat_margin_worst_v=0.0059
-review_headroom ss_hot: sat_margin_mp_v=0.038, sat_margin_mn_v=0.0381, sat_margin_map_v=0.0127, sat_margin_mbp_v=0.0576, sat_margin_msp_v=0.0491, sat_margin_man_v=0.0126, sat_margin_mbn_v=0.0576, sat_margin_msn_v=0.049, sat_margin_mlp_v=0.3014, sat_margin_mln_v=0.3014, sat_margin_worst_v=0.0126
+review_lo tt frf=2300000000.0: lo_peak_p_v=0.4322, lo_peak_n_v=0.4199, vref_vgq_v=0.1862, lo_peak_margin_v=0.1337, lo_balance_db=-0.004, lo_phase_error_deg=0.7479, lo_harmonic_pct=2.3846, duty_ratio=0.4435
+review_lo tt frf=5800000000.0: lo_peak_p_v=0.3995, lo_peak_n_v=0.4084, vref_vgq_v=0.1865, lo_peak_margin_v=0.113, lo_balance_db=-0.4054, lo_phase_error_deg=3.5386, lo_harmonic_pct=2.5974, duty_ratio=0.4669
+review_lo ss_hot frf=2300000000.0: lo_peak_p_v=0.435, lo_peak_n_v=0.3805, vref_vgq_v=0.1677, lo_peak_margin_v=0.1128, lo_balance_db=0.6859, lo_phase_error_deg=3.31, lo_harmonic_pct=2.5139, duty_ratio=0.4408
+review_lo ss_hot frf=5800000000.0: lo_peak_p_v=0.4086, lo_peak_n_v=0.3656, vref_vgq_v=0.1679, lo_peak_margin_v=0.0978, lo_balance_db=0.6554, lo_phase_error_deg=9.3959, lo_harmonic_pct=2.118, duty_ratio=0.4591
+review_lo ss_cold frf=2300000000.0: lo_peak_p_v=0.4269, lo_peak_n_v=0.4129, vref_vgq_v=0.204, lo_peak_margin_v=0.1089, lo_balance_db=-0.3516, lo_phase_error_deg=2.1438, lo_harmonic_pct=2.964, duty_ratio=0.4941
+review_lo ss_cold frf=5800000000.0: lo_peak_p_v=0.3874, lo_peak_n_v=0.4094, vref_vgq_v=0.2044, lo_peak_margin_v=0.083, lo_balance_db=-0.9068, lo_phase_error_deg=2.9204, lo_harmonic_pct=2.3875, duty_ratio=0.5276
+review_lo ff_cold frf=2300000000.0: lo_peak_p_v=0.3661, lo_peak_n_v=0.364, vref_vgq_v=0.1688, lo_peak_margin_v=0.0952, lo_balance_db=-0.0159, lo_phase_error_deg=0.8333, lo_harmonic_pct=2.1022, duty_ratio=0.4637
+review_lo ff_cold frf=5800000000.0: lo_peak_p_v=0.3442, lo_peak_n_v=0.3466, vref_vgq_v=0.1689, lo_peak_margin_v=0.0753, lo_balance_db=-0.1848, lo_phase_error_deg=3.6007, lo_harmonic_pct=2.2861, duty_ratio=0.4907
+review_lo ff_hot frf=2300000000.0: lo_peak_p_v=0.4348, lo_peak_n_v=0.3899, vref_vgq_v=0.1683, lo_peak_margin_v=0.1215, lo_balance_db=0.8325, lo_phase_error_deg=1.5223, lo_harmonic_pct=3.1507, duty_ratio=0.4318
+review_lo ff_hot frf=5800000000.0: lo_peak_p_v=0.4085, lo_peak_n_v=0.3742, vref_vgq_v=0.1685, lo_peak_margin_v=0.1056, lo_balance_db=0.6419, lo_phase_error_deg=5.6964, lo_harmonic_pct=3.2949, duty_ratio=0.4504
+review_lo ss_hot frf=2300000000.0 mismatch: lo_peak_p_v=0.4339..0.4364(sigma 0.000646), lo_peak_n_v=0.3761..0.384(sigma 0.00198), vref_vgq_v=0.1642..0.1707(sigma 0.00197), lo_peak_margin_v=0.1084..0.1189(sigma 0.00319), lo_balance_db=0.6058..0.7307(sigma 0.0421), lo_phase_error_deg=2.031..4.2315(sigma 0.547), lo_harmonic_pct=2.254..2.7913(sigma 0.139), duty_ratio=0.4287..0.4496(sigma 0.00622)
+review_lo ss_hot frf=5800000000.0 mismatch: lo_peak_p_v=0.4071..0.4096(sigma 0.000732), lo_peak_n_v=0.3636..0.3679(sigma 0.00133), vref_vgq_v=0.1644..0.1708(sigma 0.00194), lo_peak_margin_v=0.0944..0.1015(sigma 0.00208), lo_balance_db=0.5297..0.7435(sigma 0.0582), lo_phase_error_deg=7.2449..11.267(sigma 1.11), lo_harmonic_pct=1.8716..2.2696(sigma 0.0878), duty_ratio=0.4513..0.4678(sigma 0.00517)
+review_lo ss_cold frf=2300000000.0 mismatch: lo_peak_p_v=0.4258..0.4284(sigma 0.000708), lo_peak_n_v=0.4088..0.4159(sigma 0.0019), vref_vgq_v=0.1992..0.2087(sigma 0.00302), lo_peak_margin_v=0.1032..0.1167(sigma 0.00414), lo_balance_db=-0.4065..-0.3167(sigma 0.0283), lo_phase_error_deg=1.2622..3.4233(sigma 0.548), lo_harmonic_pct=2.677..3.2733(sigma 0.155), duty_ratio=0.479..0.5067(sigma 0.00845)
+review_lo ss_cold frf=5800000000.0 mismatch: lo_peak_p_v=0.3854..0.388(sigma 0.000832), lo_peak_n_v=0.4085..0.4113(sigma 0.00083), vref_vgq_v=0.1997..0.2091(sigma 0.003), lo_peak_margin_v=0.0766..0.0866(sigma 0.00293), lo_balance_db=-0.9957..-0.8432(sigma 0.0424), lo_phase_error_deg=0.4819..4.7917(sigma 1.15), lo_harmonic_pct=2.3036..2.6019(sigma 0.0782), duty_ratio=0.518..0.5417(sigma 0.00757)
+review_lo ff_hot frf=2300000000.0 mismatch: lo_peak_p_v=0.4337..0.4361(sigma 0.000639), lo_peak_n_v=0.3865..0.3929(sigma 0.0018), vref_vgq_v=0.1649..0.1714(sigma 0.00197), lo_peak_margin_v=0.1174..0.1268(sigma 0.00277), lo_balance_db=0.7371..0.9181(sigma 0.0512), lo_phase_error_deg=0.2344..2.4631(sigma 0.583), lo_harmonic_pct=2.943..3.6468(sigma 0.195), duty_ratio=0.4221..0.44(sigma 0.00556)
+review_lo ff_hot frf=5800000000.0 mismatch: lo_peak_p_v=0.4067..0.4091(sigma 0.000739), lo_peak_n_v=0.3705..0.3785(sigma 0.00218), vref_vgq_v=0.1651..0.1716(sigma 0.00197), lo_peak_margin_v=0.1016..0.1087(sigma 0.00246), lo_balance_db=0.4882..0.7629(sigma 0.0759), lo_phase_error_deg=3.4646..7.7654(sigma 1.26), lo_harmonic_pct=2.8134..3.6005(sigma 0.225), duty_ratio=0.4435..0.4599(sigma 0.00512)
+review_lo ss_cold frf=2300000000.0 vbal=0.6: lo_peak_p_v=0.427, lo_peak_n_v=0.4184, vref_vgq_v=0.2043, lo_peak_margin_v=0.114, lo_balance_db=-0.4237, lo_phase_error_deg=1.2911, lo_harmonic_pct=3.0102, duty_ratio=0.4884
+review_lo ss_cold frf=2300000000.0 vbal=1.2: lo_peak_p_v=0.4272, lo_peak_n_v=0.3993, vref_vgq_v=0.2036, lo_peak_margin_v=0.0957, lo_balance_db=-0.113, lo_phase_error_deg=3.9842, lo_harmonic_pct=3.3031, duty_ratio=0.5098
+review_lo ss_cold frf=5800000000.0 vbal=0.6: lo_peak_p_v=0.3873, lo_peak_n_v=0.4111, vref_vgq_v=0.2047, lo_peak_margin_v=0.0826, lo_balance_db=-0.9108, lo_phase_error_deg=3.1126, lo_harmonic_pct=2.4167, duty_ratio=0.5285
+review_lo ss_cold frf=5800000000.0 vbal=1.2: lo_peak_p_v=0.3875, lo_peak_n_v=0.4013, vref_vgq_v=0.204, lo_peak_margin_v=0.0834, lo_balance_db=-0.8129, lo_phase_error_deg=2.2356, lo_harmonic_pct=2.798, duty_ratio=0.5266
+review_lo ff_hot frf=2300000000.0 vbal=0.6: lo_peak_p_v=0.4347, lo_peak_n_v=0.3954, vref_vgq_v=0.1684, lo_peak_margin_v=0.1269, lo_balance_db=0.7413, lo_phase_error_deg=2.446, lo_harmonic_pct=3.5319, duty_ratio=0.426
+review_lo ff_hot frf=2300000000.0 vbal=1.2: lo_peak_p_v=0.4347, lo_peak_n_v=0.3794, vref_vgq_v=0.1684, lo_peak_margin_v=0.111, lo_balance_db=1.0732, lo_phase_error_deg=0.1226, lo_harmonic_pct=2.9714, duty_ratio=0.4438
+review_lo ff_hot frf=5800000000.0 vbal=0.6: lo_peak_p_v=0.408, lo_peak_n_v=0.3756, vref_vgq_v=0.1686, lo_peak_margin_v=0.1069, lo_balance_db=0.6324, lo_phase_error_deg=6.0353, lo_harmonic_pct=3.5786, duty_ratio=0.449
+review_lo ff_hot frf=5800000000.0 vbal=1.2: lo_peak_p_v=0.4086, lo_peak_n_v=0.3703, vref_vgq_v=0.1686, lo_peak_margin_v=0.1018, lo_balance_db=0.724, lo_phase_error_deg=4.5887, lo_harmonic_pct=3.2194, duty_ratio=0.4552
+stab tt: pm_deg=119.8, crossover_ghz=0.8985, loop_gain_1g14_db=-1.6158, loop_gain_2g89_db=-7.7276
+stab ss_hot: pm_deg=120.28, crossover_ghz=0.8971, loop_gain_1g14_db=-1.5975, loop_gain_2g89_db=-8.0532
+stab ss_cold: pm_deg=121.07, crossover_ghz=0.8444, loop_gain_1g14_db=-1.9875, loop_gain_2g89_db=-7.5994
+stab ff_cold: pm_deg=116.7, crossover_ghz=1.0285, loop_gain_1g14_db=-0.7239, loop_gain_2g89_db=-7.2812
+stab ff_hot: pm_deg=119.21, crossover_ghz=0.9427, loop_gain_1g14_db=-1.2911, loop_gain_2g89_db=-7.8792
+conv tt frf=3500000000.0 plo=4.0 prf=-30: cg_db=7.6173, cg_settle_db=0.0042, if_cm_2lo_mv=11.53
+conv tt frf=3500000000.0 plo=2.0 prf=-30: cg_db=6.4865, cg_settle_db=-0.0029, if_cm_2lo_mv=7.8094
+conv ss_hot frf=3500000000.0 plo=4.0 prf=-30: cg_db=5.3859, cg_settle_db=0.0001, if_cm_2lo_mv=12.025
+conv ss_hot frf=3500000000.0 plo=2.0 prf=-30: cg_db=4.3966, cg_settle_db=-0.0004, if_cm_2lo_mv=8.3895
+review_headroom ss_cold: sat_margin_mp_v=0.0863, sat_margin_mn_v=0.0864, sat_margin_map_v=0.0069, sat_margin_mbp_v=0.0133, sat_margin_msp_v=0.0512, sat_margin_man_v=0.0069, sat_margin_mbn_v=0.0133, sat_margin_msn_v=0.0513, sat_margin_mlp_v=0.3763, sat_margin_mln_v=0.3762, sat_margin_worst_v=0.0069
+review_headroom ss_hot: sat_margin_mp_v=0.0379, sat_margin_mn_v=0.038, sat_margin_map_v=0.0139, sat_margin_mbp_v=0.0585, sat_margin_msp_v=0.0504, sat_margin_man_v=0.0138, sat_margin_mbn_v=0.0584, sat_margin_msn_v=0.0504, sat_margin_mlp_v=0.303, sat_margin_mln_v=0.303, sat_margin_worst_v=0.0138
 ```
