@@ -37,7 +37,7 @@ $(SYMCOPY): $(NETLISTS) spice/pepdbl_core.spice spice/pepdbl.spice
 layout: build/layout/pepdbl_core.gds
 
 # magic notes in its log, as feedback, a via too small to hold a cut
-build/layout/pepdbl_core.gds: layout/pepdbl_core.tcl layout/extblock.py
+build/layout/pepdbl_core.gds: layout/pepdbl_core.tcl layout/extblock.py | deps
 	@mkdir -p $(@D)
 	rm -f $(@D)/pepdbl_core.magic.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pepdbl_core.tcl < /dev/null > $(@D)/magic.log 2>&1 \
@@ -65,11 +65,11 @@ build/lvs/pepdbl_core.spice: build/cells/rf_gm.spice build/cells/quad.spice buil
 
 layout-png: doc/layout.png
 
-doc/layout.png: build/layout/pepdbl_core.gds layout/render.py
+doc/layout.png: build/layout/pepdbl_core.gds layout/render.py | deps
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 deps:
-	@python3 -c 'import numpy, pytest' 2> /dev/null || python3 -m pip install -q numpy pytest
+	@python3 -c 'import numpy, pytest, klayout.db' 2> /dev/null || python3 -m pip install -q numpy pytest klayout
 
 typical: deps all
 	signoff sim signoff/pepdbl.toml conv leak supply current --corner tt --samples 0
