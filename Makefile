@@ -12,9 +12,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists deps typical test review crossings layout extract lvs-netlist layout-png clean
+.PHONY: all netlists model deps typical test review crossings layout extract lvs-netlist layout-png clean
 
-all: netlists layout extract
+all: netlists model layout extract
 
 netlists: $(NETLISTS) $(SYMCOPY) build/lvs/pepdbl_core.spice
 
@@ -32,6 +32,13 @@ $(SYMCOPY): $(NETLISTS) spice/pepdbl_core.spice spice/pepdbl.spice
 	  cat $^ | grep -vi '^\.include' | sed -E \
 		-e 's/^(\.subckt|\.ends)[ ]+([A-Za-z_]+)/\1 \2_sym/I' \
 		-e 's/^(x.*[ ])(lo_split|rf_gm|quad|if_load|bias|pepdbl_core)[ ]*$$/\1\2_sym/I'; } > $@
+
+# the Verilog-A model, compiled from source; the .osdi is never committed
+model: build/model/pepdbl_mixer.osdi
+
+build/model/pepdbl_mixer.osdi: model/pepdbl_mixer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > $(@D)/openvaf.log 2>&1 || { cat $(@D)/openvaf.log; exit 1; }
 
 # the drawn core: magic draws it, then the rppd bodies get the EXTBlock that magic leaves out
 layout: build/layout/pepdbl_core.gds
