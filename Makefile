@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists deps typical test review crossings layout extract lvs-netlist layout-png clean
+.PHONY: all netlists deps typical test review crossings two_tone layout extract lvs-netlist layout-png clean
 
 all: netlists layout extract
 
@@ -104,6 +104,17 @@ crossings: deps all
 	  signoff sim sweeps/crossings.toml stab current --corner $(CROSSINGS) --out build/crossings $(JOBS) | grep -E '^(stab|current) '; \
 	  echo '```'; } > build/range-crossings.runs
 	mv build/range-crossings.runs doc/range-crossings-runs.md
+
+# the two-tone transistor run over an input sweep at tt and ss_cold, fitted per corner, with the
+# model's iip3 beside it, recorded in doc/two-tone.md; fails if any run failed
+TWO_TONE_CORNERS := tt,ss_cold
+TWO_TONE_PRF := -40,-35,-30,-27.5,-25,-22.5,-20,-15
+logged = { echo '$(2) $(JOBS)'; $(2) $(JOBS) 2>&1 && echo 'exit 0' || echo "exit $$?"; } > build/two-tone/$(1).log
+two_tone: deps all
+	rm -rf build/two-tone && mkdir -p build/two-tone
+	$(call logged,two_tone,signoff sim signoff/pepdbl.toml two_tone --corner $(TWO_TONE_CORNERS) --at prf=$(TWO_TONE_PRF) --out build/two-tone/two_tone)
+	$(call logged,model,signoff sim signoff/pepdbl.toml model --corner $(TWO_TONE_CORNERS) --out build/two-tone/model)
+	python3 -m pepdbl.twotone record --corners $(TWO_TONE_CORNERS) --prf=$(TWO_TONE_PRF) build/two-tone doc/two-tone.md
 
 clean:
 	rm -rf build

@@ -65,12 +65,12 @@ def read_columns(path, wanted):
 
 # windows
 
-def load_wave(folder, wanted):
+def load_wave(folder, wanted, window=WINDOW):
     path = folder / "wave.txt"
     columns = read_columns(path, ["time", *wanted])
     time = columns.pop("time")
     if len(time) < 2:
-        raise MeasureError(f"{path}: too few samples for two {WINDOW * 1e9:g} ns windows")
+        raise MeasureError(f"{path}: too few samples for two {window * 1e9:g} ns windows")
 
     step = (time[-1] - time[0]) / (len(time) - 1)
     if not step > 0:
@@ -79,28 +79,30 @@ def load_wave(folder, wanted):
     if jitter >= 1e-6:
         raise MeasureError(f"{path}: sampling is not uniform (step jitter {jitter:.3g} of the step)")
 
-    samples = WINDOW / step
+    samples = window / step
     count = round(samples)
     if count < 1 or abs(samples - count) > 1e-6 * samples:
         raise MeasureError(
-            f"{path}: step {step:.6g} s does not divide the {WINDOW * 1e9:g} ns window")
+            f"{path}: step {step:.6g} s does not divide the {window * 1e9:g} ns window")
     if len(time) < 2 * count:
         raise MeasureError(
-            f"{path}: {len(time)} samples, two {WINDOW * 1e9:g} ns windows need {2 * count}")
+            f"{path}: {len(time)} samples, two {window * 1e9:g} ns windows need {2 * count}")
 
     # each column becomes two rows: window 1 then window 2
     return {name: values[-2 * count:].reshape(2, count) for name, values in columns.items()}
 
 
-def check_grid(f):
-    if not f > 0 or abs(f / GRID - round(f / GRID)) > 1e-6:
-        raise MeasureError(f"tone at {f:.9g} Hz is not on the {GRID / 1e6:g} MHz grid")
+def check_grid(f, window=WINDOW):
+    # whole periods in the window: f is a multiple of the grid 1/window
+    periods = f * window
+    if not f > 0 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"tone at {f:.9g} Hz is not on the {1e-6 / window:g} MHz grid")
 
 
-def tone_bins(x, f):
-    check_grid(f)
+def tone_bins(x, f, window=WINDOW):
+    check_grid(f, window)
     count = x.shape[1]
-    dt = WINDOW / count
+    dt = window / count
     if f >= 0.5 / dt:
         raise MeasureError(f"tone at {f:.9g} Hz is above the Nyquist frequency {0.5 / dt:.9g} Hz")
     n = np.arange(count)
@@ -114,10 +116,10 @@ def floored(first, second):
     return max(abs(second), abs(second - first))
 
 
-def floored_bin(x, f, label):
+def floored_bin(x, f, label, window=WINDOW):
     # a bin that moved between the windows is known no better than its change,
     # so report the larger of the two rather than a leak the method cannot resolve
-    value = floored(*tone_bins(x, f))
+    value = floored(*tone_bins(x, f, window))
     if value == 0:
         raise MeasureError(
             f"{label} bin at {f:.9g} Hz is exactly zero in both windows; the floor cannot be set")

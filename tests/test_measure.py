@@ -26,10 +26,10 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # synthetic waveforms
 
 class Sampling:
-    def __init__(self, step=STEP, samples=SAMPLES):
+    def __init__(self, step=STEP, samples=SAMPLES, window=100e-9):
         self.step = step
         self.time = np.arange(samples) * step
-        count = round(100e-9 / step)
+        count = round(window / step)
         index = np.arange(samples)
         self.window = np.where(index >= samples - count, 2, np.where(index >= samples - 2 * count, 1, 0))
 
