@@ -44,7 +44,7 @@ F_RF2 = 3.51e9
 PARAMETER_LEVELS = (-25.0, -19.0)     # dBm available a tone: IM3 36 and 24 dB down at IIP3 -7 dBm
 # the specification's two-tone test: 2 MHz grid, 500 ns window
 F_TEST = (3.500e9, 3.502e9)
-TEST_WINDOW = 500e-9
+TEST_WINDOW = twotone.WINDOW
 TEST_LEVELS = (-35.0, -30.0, -25.0)   # dBm a tone, well below compression
 R_NEXT, C_NEXT = 20e3, 2e-12          # the next stage, differential (sources.spice)
 R_SOURCE = 100.0                       # the RF source, differential
@@ -266,11 +266,11 @@ def model_line(p):
 
 # the model's IM3 at the lowest test level lies near 100 dB below 1 V, under the floor of
 # about -80 dBV that the project's reltol of 1e-4 leaves in a transient; the model is a
-# handful of nodes, so its runs take tighter tolerances for seconds: at ss_cold, -25 dBm,
-# the empty bins beside the IM3 read -102 dBV (-88 dBV at reltol 1e-6, which also set the
-# model's conversion gain 0.27 dB away from reltol 1e-4's at tt); abstol 1e-15 stopped a
-# run with a time step too small
-MODEL_OPTIONS = ".option reltol=1e-7 abstol=1e-13 vntol=1e-9"
+# handful of nodes, so its runs take tighter tolerances for seconds. At ss_cold, -25 dBm,
+# the empty bins beside the IM3 read -102 to -118 dBV (-88 dBV at reltol 1e-6, which also
+# moved the model's conversion gain 0.27 dB from reltol 1e-4's at tt); abstol 1e-15 and
+# 1e-13 each stopped a run with a time step too small (doc/failures.md)
+MODEL_OPTIONS = ".option reltol=1e-7 abstol=1e-12 vntol=1e-9"
 
 
 def model_run(bench, p, name, stop, **values):
