@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists deps typical test review crossings layout extract lvs-netlist layout-png clean
+.PHONY: all netlists deps typical test review crossings layout extract lvs-netlist layout-png clean \
+	datasheet-runs datasheet-values datasheet-sweeps plots datasheet
 
 all: netlists layout extract
 
@@ -104,6 +105,50 @@ crossings: deps all
 	  signoff sim sweeps/crossings.toml stab current --corner $(CROSSINGS) --out build/crossings $(JOBS) | grep -E '^(stab|current) '; \
 	  echo '```'; } > build/range-crossings.runs
 	mv build/range-crossings.runs doc/range-crossings-runs.md
+
+# datasheet tables in doc/datasheet/: sweeps on the extracted core, each table naming its
+# command, and the locked rows' figures copied from the last full signoff run (RUN, which
+# `signoff run signoff/pepdbl.toml` leaves in build/signoff/pepdbl)
+SIM := signoff sim signoff/pepdbl.toml
+SHEET := doc/datasheet
+RUN ?= build/signoff/pepdbl
+BAND := 2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9
+EDGES := 2.3e9,3.5e9,5.8e9
+EXTREMES := ss_hot,ss_cold,ff_cold,ff_hot
+TT_HOT := tt,ss_hot
+LO_POWERS := 0,2,4,6,8
+# lo held at 1.74 GHz, if from 10 to 200 MHz
+IF_RF := 3.49e9,3.5e9,3.51e9,3.52e9,3.53e9,3.55e9,3.58e9,3.63e9,3.68e9
+
+# signoff sim ends 1 where a locked row misses at a swept point; the table step takes that,
+# and fails on any run without figures
+sweep = status=0; $(SIM) $(2) $(JOBS) --out build/datasheet/$(1) > build/datasheet/$(1).log || status=$$?; \
+	python3 -m pepdbl.tables sweep --log build/datasheet/$(1).log --status $$status --out $(SHEET)/$(1).csv -- $(SIM) $(2)
+
+datasheet-values:
+	python3 -m pepdbl.tables locked $(RUN) --out $(SHEET)/locked_rows.csv
+
+datasheet-sweeps: deps all
+	@mkdir -p build/datasheet
+	$(call sweep,cg_frf,conv --corner $(CORNERS) --at frf=$(BAND))
+	$(call sweep,cg_plo,conv --corner $(TT_HOT) --at frf=3.5e9 --at plo=$(LO_POWERS))
+	$(call sweep,ports,ports --corner tt --at frf=$(BAND))
+	$(call sweep,ports_corners,ports --corner $(EXTREMES) --at frf=$(EDGES))
+	$(call sweep,ports_mismatch,ports --corner tt --at frf=$(EDGES) --samples 8)
+	$(call sweep,ifbw,ifbw --corner tt --at flo=1.74e9 --at frf=$(IF_RF))
+	$(call sweep,current,current --corner $(CORNERS))
+
+datasheet-runs: datasheet-values
+	$(MAKE) datasheet-sweeps
+
+# the pictures read only the tables above
+plots:
+	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install -q matplotlib
+	python3 -m pepdbl.plots $(SHEET)
+
+# the results tables in doc/datasheet.md, between their generated markers
+datasheet:
+	python3 -m pepdbl.sheet doc/datasheet.md
 
 clean:
 	rm -rf build

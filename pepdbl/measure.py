@@ -126,9 +126,9 @@ def floored_bin(x, f, label):
 
 # benches
 
-def conversion_gain(folder, frf):
+def conversion_gain(folder, frf, f_if=F_IF):
     wave = load_wave(folder, ["rfp", "rfn", "ifp", "ifn"])
-    if1, if2 = tone_bins(wave["ifp"] - wave["ifn"], F_IF)
+    if1, if2 = tone_bins(wave["ifp"] - wave["ifn"], f_if)
     rf2 = tone_bins(wave["rfp"] - wave["rfn"], frf)[1]
     if rf2 == 0:
         raise MeasureError(f"no RF tone at {frf:.9g} Hz across rfp and rfn")
@@ -145,27 +145,32 @@ def conv(args):
             ("if_cm_2lo_mv", 1e3 * common_2lo)], []
 
 
-def leak(args):
-    frf = rf_frequency(args)
-    wave = load_wave(run_folder(args), ["rfp", "rfn", "lo", "lo_i"])
-    f_lo = (frf - F_IF) / 2
-
+def lo_input_power(wave, f_lo):
     v_lo = tone_bins(wave["lo"], f_lo)[1]
     i_lo = tone_bins(wave["lo_i"], f_lo)[1]
     p_lo = 0.5 * (v_lo * np.conj(i_lo)).real
     if not p_lo > 0:
         raise MeasureError(
             f"LO input power is not positive ({p_lo:.4g} W); lo_i must be the current into the LO pin")
+    return p_lo
 
+
+def leaked_power(x, f, label):
+    # a differential leak, as the power it delivers into 100 ohm
+    return floored_bin(x, f, label) ** 2 / (2 * R_DIFF)
+
+
+def leak(args):
+    frf = rf_frequency(args)
+    wave = load_wave(run_folder(args), ["rfp", "rfn", "lo", "lo_i"])
+    f_lo = (frf - F_IF) / 2
+    p_lo = lo_input_power(wave, f_lo)
     rf_diff = wave["rfp"] - wave["rfn"]
-
-    def leaked_power(f):
-        return floored_bin(rf_diff, f, "rf differential") ** 2 / (2 * R_DIFF)
 
     return [
         ("p_lo_dbm", 10 * np.log10(p_lo / 1e-3)),
-        ("iso_lo_rf_db", 10 * np.log10(p_lo / leaked_power(f_lo))),
-        ("iso_2lo_rf_db", 10 * np.log10(p_lo / leaked_power(2 * f_lo))),
+        ("iso_lo_rf_db", 10 * np.log10(p_lo / leaked_power(rf_diff, f_lo, "rf differential"))),
+        ("iso_2lo_rf_db", 10 * np.log10(p_lo / leaked_power(rf_diff, 2 * f_lo, "rf differential"))),
     ], []
 
 
@@ -317,13 +322,16 @@ def number_setting(value, name):
     return number
 
 
-def rf_frequency(args):
-    value = args.frf or os.environ.get("SIGNOFF_FRF")
+def frequency_setting(value, name, option):
     if not value:
-        raise MeasureError("no RF frequency: set SIGNOFF_FRF or pass --frf")
-    frf = number_setting(value, "RF frequency")
-    check_grid(frf)
-    return frf
+        raise MeasureError(f"no {name} frequency: set SIGNOFF_{option.upper()} or pass --{option}")
+    frequency = number_setting(value, f"{name} frequency")
+    check_grid(frequency)
+    return frequency
+
+
+def rf_frequency(args):
+    return frequency_setting(args.frf or os.environ.get("SIGNOFF_FRF"), "RF", "frf")
 
 
 def temperature_kelvin(args):
@@ -336,13 +344,17 @@ def temperature_kelvin(args):
 
 # main
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m pepdbl.measure",
-        description="Read the figures of one pepdbl bench from its run folder.")
-    parser.add_argument("bench", choices=BENCHES)
+def folder_parser(prog, description, name, choices):
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument(name, choices=choices)
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
+    return parser
+
+
+def main(argv=None):
+    parser = folder_parser("python3 -m pepdbl.measure", "Read the figures of one pepdbl bench from its run folder.",
+                           "bench", BENCHES)
     parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP, else 27)")
     args = parser.parse_args(argv)
     return report(f"measure {args.bench}", lambda: BENCHES[args.bench](args))

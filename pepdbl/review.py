@@ -1,9 +1,9 @@
-import argparse
 import sys
 
 import numpy as np
 
-from pepdbl.measure import F_IF, MeasureError, load_wave, read_table, report, rf_frequency, run_folder, tone_bins
+from pepdbl.measure import (F_IF, MeasureError, folder_parser, load_wave, read_table, report, rf_frequency,
+                            run_folder, tone_bins)
 
 # each phase's upward peak must clear VREF - VGQ by this much to switch the quad
 SWITCH_MARGIN = 0.1
@@ -61,11 +61,8 @@ CHECKS = {"lo": lo_drive, "headroom": headroom}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pepdbl.review",
-                                     description="Read the design-review figures of one run folder.")
-    parser.add_argument("check", choices=CHECKS)
-    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--frf", help="RF frequency in Hz (default: $SIGNOFF_FRF)")
+    parser = folder_parser("python3 -m pepdbl.review", "Read the design-review figures of one run folder.",
+                           "check", CHECKS)
     args = parser.parse_args(argv)
     return report(f"review {args.check}", lambda: (CHECKS[args.check](args), []))
 
