@@ -143,15 +143,19 @@ def draw_isolation(sheet):
     fig, panels = plt.subplots(1, len(ISOLATION_ROWS), figsize=(7.2, 3.2), dpi=100, sharey=True)
     for axes, (name, label) in zip(panels, ISOLATION_ROWS):
         values = worst_per_corner(locked_of(sheet, name), corners)
-        axes.bar(range(len(corners)), [row["value"] for row in values],
-                 color=[CORNER_STYLE[corner][0] for corner in corners])
-        axes.axhline(values[0]["min"], color="crimson", linestyle="--", linewidth=1.2, label="limit")
+        bars = axes.bar(range(len(corners)), [row["value"] for row in values],
+                        color=[CORNER_STYLE[corner][0] for corner in corners])
+        axes.bar_label(bars, fmt="%.1f", fontsize=6)
+        limit = values[0]["min"]
+        axes.axhline(limit, color="crimson", linestyle="--", linewidth=1.2)
+        axes.annotate(f"limit {limit:g} dB", (len(corners) - 0.6, limit), textcoords="offset points",
+                      xytext=(0, 3), ha="right", fontsize=7, color="crimson")
         axes.set_xticks(range(len(corners)), corners, rotation=45, fontsize=7)
         axes.set_title(label, fontsize=9)
+        axes.set_ylim(0, 100)
         axes.grid(True, axis="y", linewidth=0.4, alpha=0.6)
     panels[0].set_ylabel("worst mismatch sample (dB)")
-    panels[0].legend(fontsize=7, loc="lower left")
-    fig.suptitle("Isolation and supply rejection, extracted core (C only: upper bounds)", fontsize=9)
+    fig.suptitle("Worst of the mismatch samples at each corner, extracted core (capacitance only)", fontsize=9)
     save(fig, sheet / "isolation.png")
 
 
@@ -172,6 +176,8 @@ def draw_if_bandwidth(sheet):
     fig, axes = figure("Conversion gain against IF, LO at 1.74 GHz, tt", "IF frequency (MHz)",
                        "conversion gain (dB)")
     axes.semilogx([f for f, _ in points], [g for _, g in points], "o-", color="black", markersize=4)
+    ticks = [10, 20, 50, 100, 200]
+    axes.set_xticks(ticks, [str(tick) for tick in ticks])
     axes.axhline(points[0][1] - 3, color="gray", linestyle=":", linewidth=1)
     axes.axvline(corner / 1e6, color="gray", linestyle=":", linewidth=1)
     axes.annotate(f"-3 dB at {corner / 1e6:.0f} MHz", (corner / 1e6, points[0][1] - 3),

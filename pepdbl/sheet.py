@@ -128,14 +128,14 @@ def characterisation_table(sheet=SHEET):
         f"{number(low, 'dB')} at {row['corner']}, {ghz(row)}", run)
 
     rows, run = table("cg_plo")
-    for power in (0, 2):
+    for power in (0, 2, 6, 8):
         drops = []
         for corner in dict.fromkeys(row["corner"] for row in rows):
             here = {row["plo"]: row["cg_db"] for row in rows if row["corner"] == corner}
             drops.append((here[4] - here[power], corner))
         tt = dict((corner, drop) for drop, corner in drops)["tt"]
         drop, corner = max(drops)
-        add(f"Gain lost at {power:+d} dBm LO", "against +4 dBm, 3.5 GHz RF", number(tt, "dB"),
+        add(f"Gain lost at {power:+d} dBm LO".replace("+0", "0"), "against +4 dBm, 3.5 GHz RF", number(tt, "dB"),
             f"{number(drop, 'dB')} at {corner}", run)
 
     rows, run = table("ports")
@@ -208,7 +208,7 @@ def comparison_table(sheet=SHEET, locked_path=LOCKED):
     def locked_text(name, unit, words):
         found = row_worst(name)
         if found is None:
-            return f"no value yet (row `{name}`)", ""
+            return f"no value yet: row `{name}` is not in the run", f"row `{name}`"
         return f"{number(found['value'], unit)} at {place(found)} ({words})", f"row `{name}`"
 
     gain = sweep("cg_frf")

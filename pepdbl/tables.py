@@ -195,8 +195,9 @@ def netlists(config=CONFIG):
 
 
 def specification(config=CONFIG):
+    # the configuration's paths are the project's, and it sits in signoff/
     settings = tomllib.loads(Path(config).read_text())
-    limits = tomllib.loads(Path(settings["include"]).read_text())
+    limits = tomllib.loads((Path(config).parent.parent / settings["include"]).read_text())
     corners = [corner["name"] for corner in limits["corner"]]
     benches = {bench["name"] for bench in settings.get("bench", [])}
     rows = []

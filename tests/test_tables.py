@@ -1,5 +1,6 @@
 import json
 import textwrap
+from pathlib import Path
 
 import pytest
 
@@ -234,3 +235,23 @@ def test_locked_writes_nothing_without_a_run(tmp_path, capsys):
 
     assert "signoff run" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_locked_reads_the_stand_in(tmp_path):
+    # the stand-in's benches alone, so that the rows of benches built later are not asked for
+    root = Path(__file__).resolve().parents[1]
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "pepdbl.toml"
+    config.write_text(f'include = "{root / "signoff/pepdbl.limits.toml"}"\n[library]\ncells = ["pepdbl_core"]\n'
+                      + "".join(f'[[bench]]\nname = "{name}"\ndeck = "x"\n'
+                                for name in ("conv", "leak", "supply", "current", "noise", "stab")))
+
+    source, found = locked_rows(root / "tests/cases/standin", config)
+
+    assert source.startswith("stand-in")
+    rows = {row["row"] for row in found}
+    assert rows == {"function_tt", "cg_3g5", "cg_2g3", "cg_5g8", "iso_2lo_rf", "iso_lo_rf", "psrr_if", "floor_2lo_rf",
+                    "floor_lo_rf", "floor_psrr_if", "split_pm", "idd", "nf_ssb"}
+    assert len([row for row in found if row["row"] == "iso_2lo_rf"]) == 40
+    least = min((row for row in found if row["row"] == "iso_2lo_rf"), key=lambda row: row["value"])
+    assert (least["corner"], least["sample"], least["value"]) == ("ss_cold", 8, pytest.approx(72.4136))
