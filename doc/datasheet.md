@@ -58,7 +58,7 @@ signoff/pepdbl.toml` (RF, IF) and of a run of the current deck at tt with the IR
 | Supply | 1.2 V, 1.14 to 1.26 V, fed through 0.5 ohm | the five corners below |
 | Temperature | -20 to 85 C | the five corners below |
 | RF | 2.3 to 5.8 GHz from 100 ohm differential (two antiphase 50 ohm sources and DC blocks), -30 dBm available | 2.3 to 5.8 GHz |
-| LO | (RF - 20 MHz)/2, 1.14 to 2.89 GHz, +4 dBm available from 50 ohm | 0 to +8 dBm at 3.5 GHz RF |
+| LO | (RF - 20 MHz)/2, 1.14 to 2.89 GHz, +4 dBm available from 50 ohm | 0 to +8 dBm at 3.5 GHz RF, tt and ss_hot |
 | IF | 20 MHz into 20 kOhm // 2 pF differential (the next stage) | 10 to 200 MHz with the LO held |
 | IREF | 20 uA from a source of 1 MOhm // 1 pF | nominal only |
 | VBAL | 0.9 V through 1 kOhm (a trim DAC's output); trim range 0.6 to 1.2 V | nominal; the ends of the range in `make review` |
@@ -154,7 +154,8 @@ pairs the slow transistors with the lowest load resistance.
 
 Conversion gain at 3.5 GHz against the LO's available power at tt and ss_hot, extracted core
 (`doc/datasheet/cg_plo.csv`). The gain is highest at the +4 dBm at which the locked rows hold
-the LO and falls on both sides of it, so the LO source must be held near +4 dBm.
+the LO and falls on both sides of it. At 0 and +8 dBm it falls below cg_3g5's 3 dB at ss_hot,
+while +2 to +6 dBm keeps it above at both corners.
 
 ![isolation and supply rejection at each corner](datasheet/isolation.png)
 
