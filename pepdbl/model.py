@@ -41,7 +41,11 @@ F_LO = (F_RF - F_IF) / 2
 HARMONICS = 5                   # of the LO, in the reconstructed gate drive
 # parameter runs: 10 MHz grid, 100 ns window; IM3 at 2 x 3.50 - 3.51 and 2 x 3.51 - 3.50 GHz
 F_RF2 = 3.51e9
-PARAMETER_LEVELS = (-25.0, -19.0)     # dBm available a tone: IM3 36 and 24 dB down at IIP3 -7 dBm
+# dBm available a tone, both where the IM3 still rises at slope 3: with IIP3 near -3 dBm the
+# IM3 stands 53 and 43 dB under the fundamental and 26 dB or more over the empty bins at tt;
+# at -19 dBm the fundamental has compressed 0.4 dB and the IM3's slope has fallen to 2.75
+# (doc/failures.md), so a3 from there read the intercept 0.5 to 0.8 dB high
+PARAMETER_LEVELS = (-30.0, -25.0)
 # the specification's two-tone test: 2 MHz grid, 500 ns window
 F_TEST = (3.500e9, 3.502e9)
 TEST_WINDOW = twotone.WINDOW
@@ -329,7 +333,7 @@ def measure(folder, header, netlist):
     transistor = transistor_gain(bench)
 
     cg_model, cg_transistor = 20 * math.log10(model_gain), 20 * math.log10(transistor)
-    figures = [("iip3_dbm", fit["iip3_dbm"]), ("cg_error_db", abs(cg_model - cg_transistor)),
+    figures = [("iip3_dbm", fit["iip3_dbm"]), ("oip3_dbv", fit["oip3_db"]), ("cg_error_db", abs(cg_model - cg_transistor)),
                ("cg_model_db", cg_model), ("cg_transistor_db", cg_transistor),
                ("model_im3_slope", fit["im3_slope"]), ("core_im3_slope", core_im3_slope),
                ("g1_ms", p["g1"] * 1e3), ("a3_per_v2", p["a3"]), ("alo_v", p["alo"]), ("vlo0_mv", p["vlo0"] * 1e3),
