@@ -80,7 +80,7 @@ deps:
 	@python3 -c 'import numpy, pytest, klayout.db' 2> /dev/null || python3 -m pip install -q numpy pytest klayout
 
 typical: deps all
-	signoff sim signoff/pepdbl.toml conv leak supply current --corner tt --samples 0
+	signoff sim signoff/pepdbl.toml conv leak supply current model --corner tt --samples 0
 
 test: deps
 	python3 -m pytest -q tests

@@ -205,3 +205,27 @@ build/extracted/pepdbl_core.spice as the sum of every capacitor on the net.
   to 12 um, LVS found CDR's bottom plate on the substrate and CDQ's floating (its plate did not
   reach the ties under the 30 um caps). Fix: CDR's bottom plate joins the VGQ band by a metal5
   strap, mirrored with the band's left end, and CDQ sits on the row's bottom edge.
+
+## Model and two-tone runs
+
+Figures from `signoff sim signoff/pepdbl.toml model` and `two_tone` on the extracted core,
+lo_split and bias from their schematics, and from hand runs of their decks where named.
+
+- **Model runs at the project's tolerances (reltol 1e-4).** The model's IIP3 read -5.73 dBm at
+  tt with an IM3 slope of 1.62 over -35 to -25 dBm: its IM3 at -35 dBm (about -100 dBV) lay
+  under the transient's floor of about -80 dBV, and its conversion gain read 0.27 dB under the
+  same deck at reltol 1e-6. Fix: the model's own runs take reltol 1e-7 (hand runs: the empty
+  bins beside the IM3 read -102 to -118 dBV); they take seconds. The transistor runs keep the
+  project's options: conv at tt reads 7.62 dB at reltol 1e-4 and 7.70 dB at 1e-5 (hand run),
+  so about 0.1 dB of cg_error_db is the transistor run's own numerical error.
+- **abstol 1e-15, then 1e-13, in the model's runs.** Each stopped a model two-tone run at
+  ss_cold with a time step too small (the first on the design, the second on a copy with a bias
+  slip). Fix: abstol 1e-12, with the same floor (hand runs of the failed decks).
+- **IM3 at its floor at the bottom of the two-tone sweep.** At -40 dBm a tone the transistor
+  run's IM3 read exactly its floor at tt (-109.98 dBV) and only 11.3 dB over it at ss_cold. The
+  floor (the bins' change between the two 500 ns windows) sits about 70 dB under the
+  fundamental and follows it at slope 1, likely the IF still settling after 100 ns. Fix: the
+  bench prints im3_floor_dbv, and the fit keeps only points at least 15 dB over their floor.
+- **The two IF fundamentals differ.** The 22 MHz tone reads 0.2 dB under the 20 MHz tone at tt,
+  -30 dBm, from the IF pole. Fix: fund_dbv takes the smaller, so the transistor IIP3 is
+  referred to the weaker tone.
