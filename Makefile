@@ -114,7 +114,7 @@ crossings: deps all
 	mv build/range-crossings.runs doc/range-crossings-runs.md
 
 # the two-tone transistor run over an input sweep at tt and ss_cold, fitted per corner, with the
-# model's iip3 beside it, recorded in doc/two-tone.md and, for the datasheet's plot, in
+# model's iip3 beside it and the model bench's figures at every corner, recorded in doc/two-tone.md and, for the datasheet's plot, in
 # doc/datasheet/two_tone.csv; fails if any run failed
 TWO_TONE_CORNERS := tt,ss_cold
 TWO_TONE_PRF := -40,-35,-30,-27.5,-25,-22.5,-20,-15
@@ -122,7 +122,7 @@ logged = { echo '$(2) $(JOBS)'; $(2) $(JOBS) 2>&1 && echo 'exit 0' || echo "exit
 two_tone: deps all
 	rm -rf build/two-tone && mkdir -p build/two-tone
 	$(call logged,two_tone,signoff sim signoff/pepdbl.toml two_tone --corner $(TWO_TONE_CORNERS) --at prf=$(TWO_TONE_PRF) --out build/two-tone/two_tone)
-	$(call logged,model,signoff sim signoff/pepdbl.toml model --corner $(TWO_TONE_CORNERS) --out build/two-tone/model)
+	$(call logged,model,signoff sim signoff/pepdbl.toml model --corner $(CORNERS) --out build/two-tone/model)
 	python3 -m pepdbl.twotone record --corners $(TWO_TONE_CORNERS) --prf=$(TWO_TONE_PRF) build/two-tone doc/two-tone.md \
 		--table doc/datasheet/two_tone.csv
 
