@@ -78,8 +78,10 @@ writes ``doc/review-runs.md``. Figures come from the schematic unless marked ext
      - a3 from a DC sweep of rf_gm gives +8 to +13 dBm, far from the real limit
      - high
      - G1 and a3 from the core with the LO running, two tones at two levels, each corner
-     - model bench (iip3, model_cg_agree)
-     - open: the model is not built (signoff/pending)
+     - model bench (iip3, model_cg_agree); make two_tone
+     - closed: iip3 -4.50 dBm worst (ss_cold), model and transistors within 0.063 dB on
+       gain (signoff run); the transistor two-tone run at tt and ss_cold stands beside the
+       model in ``doc/two-tone.md``; R31 and R34 follow from it
    * - R8
      - floor rows would read layout asymmetry once the core is drawn
      - an extracted no-mismatch run is not a perfectly symmetric copy
@@ -319,3 +321,71 @@ run of the whole mixer.
      - ``review_lo`` with 16 samples at ss_hot, ss_cold and ff_hot (make review)
      - open: phase error over 10 deg on mismatch samples at ss_hot, 2.89 GHz; listed in
        signoff/pending
+
+
+The Verilog-A model and its bench, the recorded two-tone run and the datasheet's
+characterisation were checked against the plan while they were built; the findings below come
+from those runs (``signoff run``, ``make two_tone``, ``make datasheet-runs``, extracted core)
+and from hand runs of their decks where named. No block changed topology.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R31
+     - IIP3 is not set by the IF swing against the switches' headroom, as R7 planned
+     - make two_tone: IM3 at slope 2.94 to 2.96 from -35 to -25 dBm, IIP3 -3.30 dBm at tt and
+       -4.84 dBm at ss_cold against the plan's -7 dBm; the headroom shows as compression from
+       -20 dBm (0.47 dB at tt, 1.2 to 1.7 dB at -15 dBm). Bias and splitter slips that moved
+       VREF, VREF - VGQ or the LO drive moved the gain far more than IIP3; only a starved quad
+       or the gm devices in weak inversion took it below -12 dBm (``doc/failures.md``)
+     - low
+     - none needed: g1 and a3 come from the core with its LO running (R7), whatever sets the
+       IM3; the planted model fault starves the quad
+     - model bench (iip3); make two_tone (``doc/two-tone.md``)
+     - closed
+   * - R32
+     - the model's parameter runs drive the quad gates from ideal sources
+     - no figure moved by it was seen; the ideal drive has no output impedance, so RF kicked
+       back onto the gates is lost, and ksup is the core's own coupling at nominal devices,
+       without the splitter's supply path that psrr_if's mismatch samples read
+     - low
+     - the recorded gate voltages are those of the same core loading the splitter; the whole
+       mixer runs beside it in transistors and the two are compared on conversion gain
+     - model_cg_agree (signoff run): at most 0.063 dB, at ss_hot
+     - closed; the model's supply coupling is stated as the core's in the datasheet
+   * - R33
+     - transient accuracy at the project's reltol of 1e-4
+     - the model's own two-tone runs read an IM3 floor near -80 dBV and a conversion gain
+       0.27 dB off; conv at tt on transistors reads 7.62 dB at 1e-4 and 7.70 dB at 1e-5 (hand run)
+     - low
+     - the model's runs take reltol 1e-7 (floor -102 to -118 dBV, seconds a run); the
+       transistor benches keep the project's options
+     - model bench; the least gain margin (cg_5g8, 2.18 dB) is twenty times the 0.08 dB
+     - closed
+   * - R34
+     - parameter runs at -25 and -19 dBm put a3 outside the IM3's slope-3 range
+     - the core's IM3 slope between them 2.74 to 2.79; the model's IIP3 read -2.79 dBm at tt and
+       -4.05 dBm at ss_cold against the transistor run's -3.30 and -4.84 dBm
+     - low
+     - parameter runs at -30 and -25 dBm, where the transistor run's points join its fit
+     - model bench against make two_tone (``doc/two-tone.md``)
+     - closed: the model's IIP3 -3.18 dBm at tt and -4.50 dBm at ss_cold against the
+       transistors' -3.30 and -4.84 dBm (``doc/two-tone.md``)
+   * - R35
+     - RF-to-IF feedthrough is far below the reference mixer's
+     - ports bench (make datasheet-runs): 26.2 dB on the worst of 8 samples at tt, 2.3 GHz, and
+       26.5 dB without mismatch at ss_hot, against 47.2 to 62.3 dB in the reference's Table 1;
+       no row of the specification locks it. A switching function with a DC term passes the RF
+       current itself to the IF; the unmet duty target (R6) is a likely cause, not shown
+     - low: the RF lands 2.3 GHz or more above the IF, where the next stage's filter sits
+     - none yet: a run of the ports bench against VREF - VGQ would test the cause
+     - ports bench (``doc/datasheet/ports.csv``)
+     - open; listed in signoff/pending

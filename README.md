@@ -7,7 +7,9 @@ drives that switch a push-push quad twice per LO period, so the RF current is co
 2xLO and converted to a 20 MHz IF. The 2xLO product is common mode at both ports, so 2xLO
 leakage to the antenna and the self-mixing DC offset that follows from it cancel by symmetry.
 The core (transconductor, quad and IF load) is drawn in Magic, and every row of the
-specification that runs on transistors runs on its extraction.
+specification that runs on transistors runs on its extraction. A Verilog-A model
+(`model/pepdbl_mixer.va`), whose parameters come from block runs at each corner, carries
+the linearity row. The datasheet is `doc/datasheet.md`.
 
 ```
  VDD ---+--------------------------------------------+------------------------+
@@ -35,13 +37,14 @@ specification that runs on transistors runs on its extraction.
 ## Results
 
 Every figure of the first table comes from `signoff run signoff/pepdbl.toml` (the run that
-`.ci/run` makes; on 2026-12-23 it took 8 min 30 s on 8 cores), with the drawn and extracted
-core (`make extract`, capacitance only) and lo_split and bias from their schematics. signoff's
-own table marks these rows "met on the schematic"; lo_split and bias have no layout, and
-each run folder's cells.spice holds the extracted core. Rows with mismatch take the
-worst of 16 fixed-seed samples at each of the five corners; the floor rows read the perfectly
-symmetric copy (schematic netlists). Extraction is capacitance only, so every extracted
-isolation figure is an upper bound: substrate and resistive coupling are not in it.
+`.ci/run` makes; on 2026-12-23 it took 12 min 30 s on 8 cores, 8 min 40 s of it the rows and
+3 min 40 s the planted faults), with the drawn and extracted core (`make extract`,
+capacitance only) and lo_split and bias from their schematics. signoff's own table marks
+these rows "met on the schematic"; lo_split and bias have no layout, and each run folder's
+cells.spice holds the extracted core. Rows with mismatch take the worst of 16 fixed-seed
+samples at each of the five corners; the floor rows read the perfectly symmetric copy
+(schematic netlists). Extraction is capacitance only, so every extracted isolation figure is
+an upper bound: substrate and resistive coupling are not in it. The run ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Margin | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -52,26 +55,34 @@ isolation figure is an upper bound: substrate and resistive coupling are not in 
 | iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 72.4 dB (upper bound) | 32.4 dB | ss_cold, sample 8 | extracted core, C only |
 | iso_lo_rf: LO-to-RF isolation, 5.8 GHz | >= 45 dB | 76.2 dB (upper bound) | 31.2 dB | ss_hot, sample 4 | extracted core, C only |
 | psrr_if: 30 MHz supply tone to IF | >= 30 dB | 41.2 dB | 11.2 dB | ss_hot, sample 8 | extracted core |
-| floor_2lo_rf | >= 60 dB | 283 dB | 223 dB | tt | symmetric copy, schematic |
+| floor_2lo_rf | >= 60 dB | 265 dB | 205 dB | tt | symmetric copy, schematic |
 | floor_lo_rf | >= 65 dB | 267 dB | 202 dB | tt | symmetric copy, schematic |
-| floor_psrr_if | >= 50 dB | 229 dB | 179 dB | tt | symmetric copy, schematic |
+| floor_psrr_if | >= 50 dB | 230 dB | 180 dB | tt | symmetric copy, schematic |
 | split_pm: phase margin of the splitter's loop | >= 45 deg | 116.7 deg | 71.7 deg | ff_cold | splitter schematic, extracted core as its load |
+| iip3: IIP3, 3.5 GHz, two tones 2 MHz apart | >= -12 dBm | -4.50 dBm | 7.50 dB | ss_cold | model, parameters from the extracted core |
+| model_cg_agree: model against transistors, CG at 3.5 GHz | <= 1 dB | 0.063 dB | 0.94 dB | ss_hot | model against the whole mixer, extracted core |
 | idd: supply current, LO running | <= 5 mA | 3.24 mA | 1.76 mA | tt | extracted core |
 | nf_ssb: SSB noise figure, 3.5 GHz (stretch, an estimate from .noise) | <= 20 dB | 21.7 dB | missed by 1.7 dB | tt | extracted core |
-| iip3: IIP3, 3.5 GHz (model) | >= -12 dBm | not built | | | |
-| model_cg_agree: model against transistors | <= 1 dB | not built | | | |
+
+The model's IIP3 at the other corners is -3.18 dBm (tt), -3.06 (ss_hot), -2.08 (ff_cold) and
+-2.51 (ff_hot). The recorded two-tone transistor run (`make two_tone`, written to
+`doc/two-tone.md`; whole mixer, extracted core) gives IIP3 -3.30 dBm at tt and -4.84 dBm at
+ss_cold, against the model's -3.18 and -4.50 dBm at the same corners; the model's parameters
+at every corner are listed there too.
 
 `signoff run signoff/core.toml` (about 30 s on 8 cores) judges the drawn core alone: KLayout DRC
 with no violation, LVS (Magic and netgen) matched, pex matched, and core_cg_3g5 (conversion
 gain at 3.5 GHz inside the whole mixer, at least 3 dB) 5.39 dB at ss_hot, 2.39 dB over the
-limit; tt 7.62, ss_cold 8.86, ff_cold 7.81, ff_hot 5.85 dB. Both runs catch their planted
-fault: a slipped digit in the bias replica's mirror (`tests/faults/bias_replica_width.patch`,
-caught by idd: 8.0 mA) and a steering device drawn onto the wrong IF net
+limit; tt 7.62, ss_cold 8.86, ff_cold 7.81, ff_hot 5.85 dB. The runs catch their three planted
+faults: a slipped digit in the bias replica's mirror (`tests/faults/bias_replica_width.patch`,
+caught by idd: 8.0 mA), a slipped decimal point in the replica's bleed device, which starves the
+quad and moves the model (`tests/faults/bias_bleed_replica_width.patch`, caught by iip3:
+-18.3 dBm at ss_cold), and a steering device drawn onto the wrong IF net
 (`tests/faults/layout_steering_drain.patch`, caught by lvs).
 
-The pepdbl run ends SIGNOFF OPEN and the core run SIGNOFF PASS: every miss and every part not
-built yet is listed, with its reason, in `signoff/pending`, which also lists the design
-targets that are still missed.
+Both runs end SIGNOFF PASS. `signoff/pending` lists what is still missed: the stretch row
+nf_ssb, the specification's later step (the I/Q pair), and the design targets and
+design-review findings that are still open, each with its reason.
 
 Design targets beside the locked rows (`make review`, recorded in `doc/review-runs.md`, and
 `make crossings`, in `doc/range-crossings.md`; extracted core, splitter and bias schematic):
@@ -117,10 +128,14 @@ each net's extracted capacitance.
 On a machine with the tools below, two commands do everything, each building what it needs
 from source first (netlists, layout, extraction):
 
-    make typical    # the mixer at the typical corner on the extracted core: gain at 2.3, 3.5 and 5.8 GHz, the measurement floors, supply current (30 s once built)
+    make typical    # the mixer at the typical corner on the extracted core: gain at 2.3, 3.5 and 5.8 GHz, the measurement floors, supply current, and the model's IIP3 and agreement (about 2 min once built)
     make test       # the measurement code's tests (CI runs this too)
 
-`make review` runs the design-review benches and writes `doc/review-runs.md`; `make
+`make two_tone` runs the two-tone transistor sweep at tt and ss_cold and the model bench at
+every corner, and writes `doc/two-tone.md` and `doc/datasheet/two_tone.csv`. `make
+datasheet-runs` copies the locked rows of the last full `signoff run` and runs the
+datasheet's sweeps into `doc/datasheet/`; `make plots` draws the datasheet's curves from those
+tables and `make datasheet` writes its generated sections. `make review` runs the design-review benches and writes `doc/review-runs.md`; `make
 crossings` runs each block's shortest bench at the range crossings that the locked corners
 leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossings.md`).
 `.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
@@ -130,8 +145,8 @@ On 8 cores its two sign-off runs take 8 min 30 s (pepdbl.toml) and about 30 s (c
 the build and tests well under a minute, so the whole CI takes about 10 minutes, against the
 30 minutes it aims at.
 
-The project needs ngspice 45, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module, and
+The project needs ngspice 45, OpenVAF, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and
 `signoff`, the sign-off tool that judges the benches against the locked limits in
 `signoff/pepdbl.limits.toml` and `signoff/core.limits.toml` and checks the layout (DRC, LVS,
 extraction). Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
@@ -172,6 +187,10 @@ claims to resolve what the method can't.
 | stab | .ac, the splitter's loop broken at its 0 V probe (Tian's two injections), with the LO source, the quad and the rest of the mixer around it | pm_deg, crossover, loop gain at 1.14 and 2.89 GHz; gm_db where the phase reaches -180 deg (at no corner up to 100 GHz, which the bench notes) | split_pm | 0.3 to 0.5 s |
 | review_lo | LO only | LO peaks, VREF - VGQ and its ratio to the gate peak, balance, phase, harmonics | design review R1, R6 (make review, make crossings) | 16 to 32 s |
 | review_headroom | RF tone at 3.5 GHz, schematic | saturation margin of each core device | design review R4 (make review) | 16 to 19 s |
+| model | command (`pepdbl/model.py`): four transient block runs and one .ac run give the parameters, then the model's conv and three two-tone runs, then conv on the whole mixer | iip3_dbm, oip3_dbv, cg_error_db, cg_model_db, cg_transistor_db, the IM3 slopes and every parameter | iip3, model_cg_agree | 117 to 118 s a corner |
+| two_tone | two RF tones of prf each at 3.500 and 3.502 GHz, two 500 ns windows | fund_dbv, im3_dbv, im3_floor_dbv | none (make two_tone, `doc/two-tone.md`) | 54 to 63 s |
+| ports | RF tone at frf, LO running | s11_db, zin_re_ohm, zin_im_ohm, iso_rf_if_db, iso_lo_if_db, iso_2lo_if_db | none (make datasheet-runs) | 15 to 25 s |
+| ifbw | LO held at 1.74 GHz, RF at 3.49 to 3.68 GHz | cg_db at IF 10 to 200 MHz | none (make datasheet-runs) | 17 to 21 s |
 
 The run times were read from the run folders of the signoff runs above (8 runs at a time on
 8 cores), of `make review` and of `make crossings`; a conv run on the extracted core took
@@ -189,9 +208,10 @@ the conversion gain that the same deck measures.
 | `cells/` | the five leaf cells, xschem schematics and symbols |
 | `spice/` | `pepdbl.spice` (the top), `pepdbl_core.spice` (rf_gm, quad, if_load) |
 | `layout/` | `pepdbl_core.tcl` (the drawn core, Magic), `extblock.py`, `extract.tcl` and `subckt.py` (the merged extraction), `render.py` (the PNG) |
-| `benches/` | ngspice decks and their shared surroundings |
-| `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures) |
+| `benches/` | ngspice decks; `sources.spice` (the sources and the next stage), `surroundings.spice` (the mixer in them), `second_tone.spice`, `driven_core.spice` (the model's block runs) |
+| `model/` | `pepdbl_mixer.va`, the Verilog-A model (compiled by `make model` with OpenVAF into build/model/) |
+| `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures), `model.py` (the model bench), `twotone.py` (two-tone reading and `make two_tone`'s record), `datasheet.py` (ports and ifbw figures), `tables.py`, `plots.py` and `sheet.py` (the datasheet's tables, plots and generated sections) |
 | `tests/` | pytest tests of the measurement code; own inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | `pepdbl.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
 | `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings` (not a sign-off configuration) |
-| `doc/` | `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md` |
+| `doc/` | `datasheet.md` and its tables and plots in `datasheet/`, `two-tone.md`, `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md` |

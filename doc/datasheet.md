@@ -175,9 +175,42 @@ Conversion gain against IF frequency with the LO held at 1.74 GHz, tt, into the 
 (`doc/datasheet/ifbw.csv`). The IF pole is set by the load's rppd and the IF capacitance,
 the next stage's 2 pF among it, and the 20 MHz IF already lies part of the way down its slope.
 
-The two-tone picture (fundamental and IM3 against input power at tt, the model as lines and
-the transistor run as points) is drawn by `make plots` as `doc/datasheet/two_tone.png` from
-`doc/datasheet/two_tone.csv`, which `make two_tone` writes.
+![two tones](datasheet/two_tone.png)
+
+Two tones at 3.500 and 3.502 GHz at tt: the IF fundamental (one tone) and the larger IM3
+product against the available power of each tone, as power into 100 ohm
+(`doc/datasheet/two_tone.csv`, written by `make two_tone`). The points are the whole mixer in
+transistors on the extracted core; the lines are the model's slope-1 and slope-3 lines from
+its own two-tone runs at the same corner, whose IIP3 the dotted line marks. The IM3 at
+-40 dBm reads the method's floor, and from -20 dBm the fundamental compresses;
+`doc/two-tone.md` gives every point, both corners and the fit.
+
+## The model
+
+`model/pepdbl_mixer.va` (Verilog-A, compiled by OpenVAF; continuous time only) has the IP's
+pins and reads like its equations:
+
+    x(t)    = V(RFP) - V(RFN)                 the differential RF at the pins
+    u(t)    = (V(LO) - vlo0) / alo            the LO at its pin, normalised
+    s(t)    = 2 u(t)^2 - 1                    = cos(2 w_LO t): the quad's switching at 2xLO
+    i_if(t) = g1 (x - a3 x^3) s(t)            through R_L // C_L of each IF side (rl, cl)
+    i_rf(t) = g2lo s(t) + glo u(t)            leakage out of RFP and into RFN
+    v_if   += ksup (V(VDD) - vdd0)            supply coupling, open circuit
+
+with the RF pins at rrf // crf a side to their DC level vrf0, the LO pin at rlo // clo, the IF
+common mode following VDD, the supply current idd and IREF's DC resistance rref; VBAL is not
+used. Every parameter is an instance parameter. The model bench (`pepdbl/model.py`, bench
+`model` of `signoff/pepdbl.toml`) sets them at each corner from block runs on the extracted
+core: the whole mixer with its RF sources idle gives the quad-gate waveforms, the LO pin and
+the leakage; the core driven by those waveforms with two tones at 3.50 and 3.51 GHz, at -30
+and -25 dBm, gives g1, a3 and the RF pins; the same with a 30 MHz tone on VDD gives ksup;
+if_load alone gives rl and cl. The supply coupling is therefore the core's own at nominal
+devices (-79 dB at tt), not the psrr_if row's worst mismatch sample of the whole mixer. The
+bench then runs the model (conversion gain at 3.5 GHz, and the two-tone test at 3.500 and
+3.502 GHz at -35, -30 and -25 dBm) and the whole mixer once in transistors, and prints the
+model's IIP3, the difference in gain and every parameter. `doc/two-tone.md` lists them at
+every corner. The model's IIP3 and gain are those of the locked rows iip3 and
+model_cg_agree in the results above.
 
 ## Definitions
 

@@ -229,3 +229,19 @@ lo_split and bias from their schematics, and from hand runs of their decks where
 - **The two IF fundamentals differ.** The 22 MHz tone reads 0.2 dB under the 20 MHz tone at tt,
   -30 dBm, from the IF pole. Fix: fund_dbv takes the smaller, so the transistor IIP3 is
   referred to the weaker tone.
+- **Model parameter runs at -25 and -19 dBm.** The core's IM3 rose at slope 2.74 to 2.79 between
+  them, and the model's IIP3 read -2.79 dBm at tt and -4.05 dBm at ss_cold, 0.5 and 0.8 dB over
+  the transistor run's -3.30 and -4.84 dBm: at -19 dBm the fundamental has compressed 0.4 dB
+  and the IM3's slope bends. Fix: -30 and -25 dBm, inside the range where the transistor run's
+  points join its fit.
+- **Planted-fault candidates that the iip3 row did not catch.** On copies of the project, one
+  slip each in bias or lo_split, the model bench's IIP3 at ss_cold read: R0 3.08 um +0.5 dBm;
+  R0 46.2 and 61.6 um -5.7 and -7.2; R1 3.65 um -4.6 (gain -0.8 dB); M1 4 um -5.0; M1 120 um
+  +2.0 (gain -17 dB at ss_hot); M10 18, 21, 36 and 120 um -5.2, -5.5, -6.0 and -6.4; lo_split's
+  C1 5.8 um -2.6 (gain -10 dB); R2 26.6 um -4.0; M5 0.25 um -4.8 at tt, where its ss_cold model
+  run stopped on a time step too small (which set the model's abstol); M0 160 um, M4 50 um and
+  M7 0.4 um left no mixer (gain -40 to -140 dB). Those ran with the parameter runs at -25 and
+  -19 dBm; with -30 and -25 dBm: R0 92.4 um -9.0; R0 drawn as rhigh -9.8; M1 1.2 um and
+  12/12 um -12.3, too near the limit to stand as a fault; R1 as rhigh no mixer. Cause: IIP3 is
+  set by the gm devices (R31), which these slips barely reach. Fix: the planted fault starves
+  the quad through the replica's bleed device (MBLEEDR 0.15 um): -18.3 dBm at ss_cold.
