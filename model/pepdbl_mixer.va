@@ -11,7 +11,8 @@
 // The IF current flows from IFP to IFN through the two sides' R_L // C_L (rl, cl), whose
 // common end follows VDD as the load's diode does; the RF pins see rrf // crf a side to their bias vrf0, the LO
 // pin rlo // clo to VSS. Every parameter comes from block runs at one corner
-// (python3 -m pepdbl.model); the defaults are the typical corner's, rounded.
+// (python3 -m pepdbl.model); the defaults are those of the typical corner's
+// signoff run, rounded (doc/two-tone.md lists every corner's).
 // Continuous time only: algebra and ddt, no events, no delays.
 
 `include "disciplines.vams"
@@ -22,27 +23,27 @@ module pepdbl_mixer(VDD, VSS, RFP, RFN, LO, IFP, IFN, IREF, VBAL);
     electrical rfc, ifc;
 
     // conversion
-    (*type="instance"*) parameter real g1 = 1.3e-3 from (0:inf);    // S, transconductance from x to the IF current before mixing
-    (*type="instance"*) parameter real a3 = 2.0 from (-inf:inf);    // 1/V^2, third-order coefficient of x
-    (*type="instance"*) parameter real alo = 0.5 from (0:inf);      // V, LO peak at the LO pin
+    (*type="instance"*) parameter real g1 = 2.81e-3 from (0:inf);   // S, transconductance from x to the IF current before mixing
+    (*type="instance"*) parameter real a3 = 13.7 from (-inf:inf);   // 1/V^2, third-order coefficient of x
+    (*type="instance"*) parameter real alo = 0.486 from (0:inf);    // V, LO peak at the LO pin
     (*type="instance"*) parameter real vlo0 = 0.0;                  // V, LO pin DC level
     // IF load, a side
-    (*type="instance"*) parameter real rl = 1.3e3 from (0:inf);     // ohm
-    (*type="instance"*) parameter real cl = 0.9e-12 from [0:inf);   // F
-    (*type="instance"*) parameter real vsgl = 0.5 from [0:inf);     // V, VDD minus the IF pins' DC level
+    (*type="instance"*) parameter real rl = 1.137e3 from (0:inf);   // ohm
+    (*type="instance"*) parameter real cl = 0.979e-12 from [0:inf); // F
+    (*type="instance"*) parameter real vsgl = 0.501 from [0:inf);   // V, VDD minus the IF pins' DC level
     // ports
-    (*type="instance"*) parameter real rrf = 50.0 from (0:inf);     // ohm, RF termination a side
-    (*type="instance"*) parameter real crf = 0.1e-12 from [0:inf);  // F, RF pin capacitance a side
-    (*type="instance"*) parameter real vrf0 = 0.53;                 // V, RF pins' DC level
-    (*type="instance"*) parameter real rlo = 50.0 from (0:inf);     // ohm, LO termination
-    (*type="instance"*) parameter real clo = 0.1e-12 from [0:inf);  // F, LO pin capacitance
-    (*type="instance"*) parameter real rref = 23e3 from (0:inf);    // ohm, IREF pin's DC resistance to VSS
+    (*type="instance"*) parameter real rrf = 47.6 from (0:inf);     // ohm, RF termination a side
+    (*type="instance"*) parameter real crf = 157e-15 from [0:inf);  // F, RF pin capacitance a side
+    (*type="instance"*) parameter real vrf0 = 0.535;                // V, RF pins' DC level
+    (*type="instance"*) parameter real rlo = 47.3 from (0:inf);     // ohm, LO termination
+    (*type="instance"*) parameter real clo = 0.210e-12 from [0:inf); // F, LO pin capacitance
+    (*type="instance"*) parameter real rref = 24.0e3 from (0:inf);  // ohm, IREF pin's DC resistance to VSS
     // leakage and supply
-    (*type="instance"*) parameter real g2lo = 0.0;                  // A, 2xLO leakage current amplitude into the RF port
-    (*type="instance"*) parameter real glo = 0.0;                   // A, LO leakage current amplitude into the RF port
-    (*type="instance"*) parameter real ksup = 0.0;                  // V/V, supply to differential IF, open circuit
-    (*type="instance"*) parameter real vdd0 = 1.2 from (0:inf);     // V, supply the coefficients were taken at
-    (*type="instance"*) parameter real idd = 3.2e-3 from [0:inf);   // A, supply current
+    (*type="instance"*) parameter real g2lo = 0.54e-6;              // A, 2xLO leakage current amplitude into the RF port
+    (*type="instance"*) parameter real glo = 0.71e-6;               // A, LO leakage current amplitude into the RF port
+    (*type="instance"*) parameter real ksup = 1.11e-4;              // V/V, supply to differential IF, open circuit
+    (*type="instance"*) parameter real vdd0 = 1.198 from (0:inf);   // V, supply the coefficients were taken at
+    (*type="instance"*) parameter real idd = 3.22e-3 from [0:inf);  // A, supply current
 
     real x, u, s, i_if, i_rf, i_sup;
 

@@ -42,7 +42,8 @@ HARMONICS = 5                   # of the LO, in the reconstructed gate drive
 # parameter runs: 10 MHz grid, 100 ns window; IM3 at 2 x 3.50 - 3.51 and 2 x 3.51 - 3.50 GHz
 F_RF2 = 3.51e9
 # dBm available a tone, both where the IM3 still rises at slope 3: with IIP3 near -3 dBm the
-# IM3 stands 53 and 43 dB under the fundamental and 26 dB or more over the empty bins at tt;
+# IM3 stands 53 and 43 dB under the fundamental, and at -30 dBm about 26 dB over the floor
+# (at tt, a -25 dBm run's empty 50 MHz bin read -109 dBV);
 # at -19 dBm the fundamental has compressed 0.4 dB and the IM3's slope has fallen to 2.75
 # (doc/failures.md), so a3 from there read the intercept 0.5 to 0.8 dB high
 PARAMETER_LEVELS = (-30.0, -25.0)

@@ -30,7 +30,7 @@ def place(value):
 
 def netlist(row, values):
     if row["bench"] == "model":
-        return "model"
+        return "model, parameters from the extracted core"
     if values and all(re.search(r"(^| )sym=1\b", value["where"]) for value in values):
         return "schematic, symmetric copy"
     if row.get("cell"):
@@ -69,8 +69,10 @@ def results_table(locked_path=LOCKED, config=CONFIG):
                 per_corner.append(number(worst(here)["value"]) if here else "")
             least = worst(mine)
             room = margin(least)
+            # a margin in dBm is a difference of levels, so dB
+            unit = "dB" if row["unit"] == "dBm" else row["unit"]
             cells = per_corner + [f"{number(least['value'], row['unit'])} at {place(least)}",
-                                  number(room, row["unit"]) if room >= 0 else f"missed by {number(-room, row['unit'])}",
+                                  number(room, unit) if room >= 0 else f"missed by {number(-room, unit)}",
                                   netlist(row, mine)]
         lines.append("| " + " | ".join([name, row.get("about", row["name"]), limit_text(row), *cells]) + " |")
     return lines

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pepdbl import model
-from pepdbl.measure import MeasureError
+from pepdbl.measure import F_IF as F_IF_TEST, MeasureError
 
 F_LO = model.F_LO
 DT = 10e-12
@@ -111,3 +111,29 @@ def test_main_needs_header_and_netlist(tmp_path, capsys):
     assert model.main(["--dir", str(tmp_path), "--header", str(tmp_path / "absent.spice"),
                        "--netlist", str(tmp_path / "absent.spice")]) == 1
     assert "is not a file" in capsys.readouterr().err
+
+
+def test_the_compiled_model_converts_as_its_equations_say(tmp_path):
+    # the model alone in the bench's sources at 3.5 GHz, -30 dBm: the IF at 20 MHz must be
+    # (g1 / 2) |x| |Z_if| (mixing halves g1 x), with a3 small enough not to matter
+    import subprocess
+    osdi = tmp_path / "pepdbl_mixer.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "pepdbl_mixer.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    p = {"g1": 3e-3, "a3": 1e-3, "alo": 0.48, "vlo0": 0.0, "rl": 1.2e3, "cl": 1e-12, "vsgl": 0.5,
+         "rrf": 50.0, "crf": 150e-15, "vrf0": 0.53, "rlo": 47.0, "clo": 0.2e-12, "rref": 24e3,
+         "g2lo": 0.0, "glo": 0.0, "ksup": 0.0, "vdd0": 1.2, "idd": 3e-3}
+    p["alo"] = abs(math.sqrt(400e-3 * 10 ** 0.4) * model.side_impedance(p["rlo"], p["clo"], F_LO)
+                   / (50 + model.side_impedance(p["rlo"], p["clo"], F_LO)))
+    deck = ["* the model alone", ".control", f"pre_osdi {osdi}", ".endc", ".param vdd=1.2",
+            *model.sources(prf=-30, rfon=1), model.MODEL_OPTIONS, ".model pepdbl_va pepdbl_mixer", model.model_line(p),
+            ".control", "tran 10p 300n 100n 10p", "linearize", "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=15", "wrdata wave.txt v(rfp) v(rfn) v(ifp) v(ifn)", ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    text = (tmp_path / "wave.txt").read_text().replace("v(rfp)", "rfp").replace("v(rfn)", "rfn")
+    (tmp_path / "wave.txt").write_text(text.replace("v(ifp)", "ifp").replace("v(ifn)", "ifn"))
+    gain = model.conversion_gain(tmp_path, model.F_RF)[0]
+    expected = p["g1"] / 2 * abs(model.if_impedance(p, F_IF_TEST))
+    assert gain == pytest.approx(expected, rel=0.01)

@@ -97,7 +97,7 @@ def test_results_table_gives_worst_corner_and_margin(locked_sheet):
     assert "| 78.30 | 76.20 |" in rows["iso_lo_rf"]
     assert "| missed by 0.25 mA |" in rows["idd"]
     assert "no value: bench `model` is not built yet" in rows["iip3"]
-    assert rows["iip3"].endswith("| model |")
+    assert rows["iip3"].endswith("| model, parameters from the extracted core |")
 
 
 # pictures' data
@@ -134,3 +134,4 @@ def test_plots_fail_for_a_missing_table_alone(tmp_path, capsys):
     from pepdbl.plots import main as plots
     assert plots([str(tmp_path), "--only", "two_tone"]) != 0
     assert "two_tone" in capsys.readouterr().err
+

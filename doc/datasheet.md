@@ -90,23 +90,23 @@ analysis. IIP3 and the model's agreement with the transistors come from the Veri
 in the same run (bench `model`).
 
 <!-- begin generated results: make datasheet (python3 -m pepdbl.sheet) writes this table; do not edit -->
-Run: stand-in, not a full signoff run: signoff sim signoff/pepdbl.toml conv current noise stab, then signoff sim signoff/pepdbl.toml leak supply --samples 8, with their values.csv files joined; 8 of the 16 mismatch samples of iso_2lo_rf, iso_lo_rf and psrr_if, copied by `make datasheet-values` into `doc/datasheet/locked_rows.csv`. Each corner's column holds its worst value (its worst mismatch sample where the row draws samples).
+Run: signoff run signoff/pepdbl.toml (verdict PASS), copied by `make datasheet-values` into `doc/datasheet/locked_rows.csv`. Each corner's column holds its worst value (its worst mismatch sample where the row draws samples).
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Worst | Margin | Netlist |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `function_tt` | Function: conversion gain, 3.5 GHz at -30 dBm, typical corner | >= 3 dB | 7.62 |  |  |  |  | 7.62 dB at tt | 4.62 dB | extracted core |
 | `cg_3g5` | Conversion gain, 3.5 GHz RF at -30 dBm, extracted | >= 3 dB | 7.62 | 5.39 | 8.86 | 7.81 | 5.85 | 5.39 dB at ss_hot | 2.39 dB | extracted core |
 | `cg_2g3` | Conversion gain, 2.3 GHz RF, extracted | >= 0 dB | 8.79 | 6.65 | 10.21 | 8.74 | 6.87 | 6.65 dB at ss_hot | 6.65 dB | extracted core |
-| `cg_5g8` | Conversion gain, 5.8 GHz RF, extracted | >= 0 dB | 4.55 | 2.18 | 5.56 | 5.13 | 2.95 | 2.18 dB at ss_hot | 2.18 dB | extracted core |
+| `cg_5g8` | Conversion gain, 5.8 GHz RF, extracted | >= 0 dB | 4.55 | 2.18 | 5.56 | 5.13 | 2.96 | 2.18 dB at ss_hot | 2.18 dB | extracted core |
 | `iso_2lo_rf` | 2xLO-to-RF isolation, worst mismatch sample, extracted | >= 40 dB | 72.75 | 73.68 | 72.41 | 74.99 | 74.05 | 72.41 dB at ss_cold, sample 8 | 32.41 dB | extracted core, C only: upper bound |
 | `iso_lo_rf` | LO-to-RF isolation, worst mismatch sample, extracted | >= 45 dB | 76.45 | 76.16 | 76.88 | 78.45 | 76.20 | 76.16 dB at ss_hot, sample 4 | 31.16 dB | extracted core, C only: upper bound |
 | `psrr_if` | 30 MHz supply tone to differential IF rejection, worst mismatch sample, extracted | >= 30 dB | 46.99 | 41.24 | 42.93 | 44.72 | 45.85 | 41.24 dB at ss_hot, sample 8 | 11.24 dB | extracted core |
-| `floor_2lo_rf` | Numerical floor of the 2xLO-to-RF isolation measurement | >= 60 dB | 283.5 |  |  |  |  | 283.5 dB at tt | 223.5 dB | schematic, symmetric copy |
-| `floor_lo_rf` | Numerical floor of the LO-to-RF isolation measurement | >= 65 dB | 267.2 |  |  |  |  | 267.2 dB at tt | 202.2 dB | schematic, symmetric copy |
-| `floor_psrr_if` | Numerical floor of the supply-rejection measurement | >= 50 dB | 229.1 |  |  |  |  | 229.1 dB at tt | 179.1 dB | schematic, symmetric copy |
+| `floor_2lo_rf` | Numerical floor of the 2xLO-to-RF isolation measurement | >= 60 dB | 264.6 |  |  |  |  | 264.6 dB at tt | 204.6 dB | schematic, symmetric copy |
+| `floor_lo_rf` | Numerical floor of the LO-to-RF isolation measurement | >= 65 dB | 266.6 |  |  |  |  | 266.6 dB at tt | 201.6 dB | schematic, symmetric copy |
+| `floor_psrr_if` | Numerical floor of the supply-rejection measurement | >= 50 dB | 230.1 |  |  |  |  | 230.1 dB at tt | 180.1 dB | schematic, symmetric copy |
 | `split_pm` | Phase margin of the LO splitter's feedback loop, every corner | >= 45 deg | 119.8 | 120.3 | 121.1 | 116.7 | 119.2 | 116.7 deg at ff_cold | 71.70 deg | lo_split schematic, extracted core as its load |
-| `iip3` | IIP3 at 3.5 GHz, two tones 2 MHz apart, from the model | >= -12 dBm |  |  |  |  |  | no value: bench `model` is not built yet |  | model |
-| `model_cg_agree` | Model and extracted transistors agree on conversion gain at 3.5 GHz | <= 1 dB |  |  |  |  |  | no value: bench `model` is not built yet |  | model |
+| `iip3` | IIP3 at 3.5 GHz, two tones 2 MHz apart, from the model | >= -12 dBm | -3.18 | -3.06 | -4.50 | -2.08 | -2.51 | -4.50 dBm at ss_cold | 7.50 dB | model, parameters from the extracted core |
+| `model_cg_agree` | Model and extracted transistors agree on conversion gain at 3.5 GHz | <= 1 dB | 0.05 | 0.06 | 0.04 | 0.03 | 0.03 | 0.06 dB at ss_hot | 0.94 dB | model, parameters from the extracted core |
 | `idd` | Supply current, LO running, typical, schematic | <= 5 mA | 3.24 |  |  |  |  | 3.24 mA at tt | 1.76 mA | extracted core |
 | `nf_ssb` (stretch) | SSB noise figure at 3.5 GHz, estimate from .noise | <= 20 dB | 21.70 |  |  |  |  | 21.70 dB at tt | missed by 1.70 dB | extracted core, estimate from .noise |
 <!-- end generated results -->
@@ -130,7 +130,7 @@ Each row's run is a `signoff sim signoff/pepdbl.toml` command, given here withou
 | Input impedance | differential, 3.5 GHz | 92.73 - j15.29 ohm |  | `ports --corner tt --at frf=2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9` |
 | RF-to-IF isolation | IF power into 100 ohm, 2.3 to 5.8 GHz, nominal (upper bound) | 26.68 dB or more | 26.45 dB at ss_hot, 2.3 GHz | `ports --corner tt --at frf=2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9`, `ports --corner ss_hot,ss_cold,ff_cold,ff_hot --at frf=2.3e9,3.5e9,5.8e9` |
 | RF-to-IF isolation | worst of 8 mismatch samples, tt, at 2.3, 3.5 and 5.8 GHz (upper bound) |  | 26.16 dB at 2.3 GHz | `ports --corner tt --at frf=2.3e9,3.5e9,5.8e9 --samples 8` |
-| LO-to-IF isolation | IF power into 100 ohm, 2.3 to 5.8 GHz, nominal (upper bound) | 82.28 dB or more | 81.78 dB at ss_hot, 5.8 GHz | `ports --corner tt --at frf=2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9`, `ports --corner ss_hot,ss_cold,ff_cold,ff_hot --at frf=2.3e9,3.5e9,5.8e9` |
+| LO-to-IF isolation | IF power into 100 ohm, 2.3 to 5.8 GHz, nominal (upper bound) | 82.28 dB or more | 81.77 dB at ss_hot, 5.8 GHz | `ports --corner tt --at frf=2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9`, `ports --corner ss_hot,ss_cold,ff_cold,ff_hot --at frf=2.3e9,3.5e9,5.8e9` |
 | LO-to-IF isolation | worst of 8 mismatch samples, tt, at 2.3, 3.5 and 5.8 GHz (upper bound) |  | 69.44 dB at 2.3 GHz | `ports --corner tt --at frf=2.3e9,3.5e9,5.8e9 --samples 8` |
 | 2xLO-to-IF isolation | IF power into 100 ohm, 2.3 to 5.8 GHz, nominal (upper bound) | 101.8 dB or more | 100.1 dB at ss_hot, 5.8 GHz | `ports --corner tt --at frf=2.3e9,2.8e9,3.3e9,3.5e9,3.8e9,4.3e9,4.8e9,5.3e9,5.8e9`, `ports --corner ss_hot,ss_cold,ff_cold,ff_hot --at frf=2.3e9,3.5e9,5.8e9` |
 | 2xLO-to-IF isolation | worst of 8 mismatch samples, tt, at 2.3, 3.5 and 5.8 GHz (upper bound) |  | 58.74 dB at 2.3 GHz | `ports --corner tt --at frf=2.3e9,3.5e9,5.8e9 --samples 8` |
@@ -252,7 +252,7 @@ are simulated on the extracted core with the extraction's capacitance only.
 | RF band | 2.3 to 5.8 GHz | 2.3 to 5.8 GHz |  |
 | Conversion gain | 4.3 to 7.1 dB (power gain, through source followers into 50 ohm) | 4.55 to 8.79 dB at tt, 2.18 dB at ss_hot, 5.8 GHz (voltage gain into 20 kOhm // 2 pF) | `make datasheet-runs` (conv) |
 | IIP2 | 19.6 to 33.5 dBm | not characterised |  |
-| IIP3 | -6.9 to -10.5 dBm | no value yet: row `iip3` is not in the run | row `iip3` |
+| IIP3 | -6.9 to -10.5 dBm | -4.50 dBm at ss_cold (model) | row `iip3` |
 | RF-to-IF isolation | 47.2 to 62.3 dB | 26.16 dB or more (upper bound) | `make datasheet-runs` (ports, nominal at every corner and 8 mismatch samples at tt) |
 | LO-to-IF isolation | 58.7 to 66.5 dB | 69.44 dB or more (upper bound) | `make datasheet-runs` (ports, nominal at every corner and 8 mismatch samples at tt) |
 | LO-to-RF isolation | 66.4 to 82.8 dB | 76.16 dB at ss_hot, sample 4 (5.8 GHz, upper bound) | row `iso_lo_rf` |
@@ -266,8 +266,10 @@ are simulated on the extracted core with the extraction's capacitance only.
 Conversion gain is not defined alike. The reference gives power gain through its output
 buffers, while pepdbl's is the voltage gain of the specification into the next stage's
 20 kOhm // 2 pF. The reference's power includes its IF buffers, which pepdbl does not have.
-pepdbl's RF-to-IF isolation falls well short of the reference's, for the reason given under
-Definitions. Its other isolation figures lie within or above the reference's ranges, as upper
+pepdbl's IIP3, from the model at its worst corner, lies 2.4 dB above the reference's best;
+the recorded transistor run gives -3.30 dBm at tt and -4.84 dBm at ss_cold
+(`doc/two-tone.md`). pepdbl's RF-to-IF isolation falls well short of the reference's, likely
+for the reason given under Definitions (design review R35, not shown). Its other isolation figures lie within or above the reference's ranges, as upper
 bounds from a capacitance-only extraction.
 
 ## Regenerating
