@@ -37,8 +37,8 @@ the linearity row. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure of the first table comes from `signoff run signoff/pepdbl.toml` (the run that
-`.ci/run` makes; on 2026-12-23 it took 12 min 30 s on 8 cores, 8 min 40 s of it the rows and
-3 min 40 s the planted faults), with the drawn and extracted core (`make extract`,
+`.ci/run` makes; on 2026-12-23 it took about 12 min 20 s on 8 cores, 8 min 36 s of it the rows
+and 3 min 43 s the planted faults), with the drawn and extracted core (`make extract`,
 capacitance only) and lo_split and bias from their schematics. signoff's own table marks
 these rows "met on the schematic"; lo_split and bias have no layout, and each run folder's
 cells.spice holds the extracted core. Rows with mismatch take the worst of 16 fixed-seed
@@ -141,9 +141,10 @@ leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossi
 `.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
 from source, runs the tests and then `signoff run` on every configuration in `signoff/`
 (`pepdbl.toml`, the whole mixer; `core.toml`, the drawn core), and prints `signoff/pending`.
-On 8 cores its two sign-off runs take 8 min 30 s (pepdbl.toml) and about 30 s (core.toml), and
-the build and tests well under a minute, so the whole CI takes about 10 minutes, against the
-30 minutes it aims at.
+On 8 cores its two sign-off runs take about 12 min 20 s (pepdbl.toml: 8 min 36 s of rows, the
+model bench's 2 min a corner among them, and 3 min 43 s of planted faults) and about 30 s
+(core.toml), and the build and tests under a minute: the whole CI took 786 s on a clean clone
+with an empty HOME (2026-12-23), against the 30 minutes it aims at.
 
 The project needs ngspice 45, OpenVAF, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and
