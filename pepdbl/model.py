@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from pepdbl import twotone
-from pepdbl.measure import F_IF, MeasureError, conversion_gain, floored_bin, load_wave, read_table, report, tone_bins
+from pepdbl.measure import F_IF, MeasureError, conversion_gain, floored_bin, load_wave, read_columns, report, tone_bins
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -68,6 +68,10 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 class Bench:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
+
+    def wave(self, name, body, save):
+        """Run a transient deck and load both windows of every column it saved."""
+        return load_wave(self.run(name, body, save), [column for column, _ in save])
 
     def run(self, name, body, save, stop="300n", transistors=True, analysis=None):
         """Write and run one deck; return its folder. Any ngspice error fails the bench."""
@@ -118,7 +122,7 @@ def driven(drive, **values):
 # reading
 
 def admittance(voltage, current, f):
-    """Conductance and capacitance of v / i at f."""
+    """Resistance and capacitance of the parallel R // C whose admittance is i / v at f."""
     y = current / voltage
     return 1 / y.real, y.imag / (2 * math.pi * f)
 
@@ -156,7 +160,7 @@ def split_run(bench):
             ("rfp", "v(rfp)"), ("rfn", "v(rfn)"), ("ifp", "v(ifp)"), ("ifn", "v(ifn)"),
             ("vdd", "v(vdd)"), ("idd", "i(vmdd)"), ("iref", "v(iref)")]
     body = [params(frf=F_RF, prf=-30, rfon=0, vtone=0, sym=0), f'.include "{BENCHES / "surroundings.spice"}"']
-    wave = load_wave(bench.run("split", body, save), [column for column, _ in save])
+    wave = bench.wave("split", body, save)
 
     drive = harmonics(wave["lop"], "lop") | harmonics(wave["lon"], "lon") | {"flo": F_LO}
     v_lo, i_lo = tone_bins(wave["lo"], F_LO)[1], tone_bins(wave["lo_i"], F_LO)[1]
@@ -177,7 +181,7 @@ def split_run(bench):
 def core_run(bench, name, drive, prf):
     save = [("rfp", "v(rfp)"), ("rfn", "v(rfn)"), ("irfp", "i(vmrfp)"), ("irfn", "i(vmrfn)"),
             ("ifp", "v(ifp)"), ("ifn", "v(ifn)"), ("icore", "i(v.xdut.vmcore)")]
-    wave = load_wave(bench.run(name, driven(drive, prf=prf, rfon=1, rf2on=1), save), [c for c, _ in save])
+    wave = bench.wave(name, driven(drive, prf=prf, rfon=1, rf2on=1), save)
     x = wave["rfp"] - wave["rfn"]
     i_rf = (wave["irfp"] - wave["irfn"]) / 2
     v_if = wave["ifp"] - wave["ifn"]
@@ -188,7 +192,7 @@ def core_run(bench, name, drive, prf):
 
 def supply_run(bench, drive):
     save = [("vdd", "v(vdd)"), ("ifp", "v(ifp)"), ("ifn", "v(ifn)")]
-    wave = load_wave(bench.run("supply", driven(drive, vtone=10e-3), save), [c for c, _ in save])
+    wave = bench.wave("supply", driven(drive, vtone=10e-3), save)
     vdd = abs(tone_bins(wave["vdd"], SUPPLY_TONE)[1])
     if vdd == 0:
         raise MeasureError("no supply tone at the VDD pin in the supply run")
@@ -204,12 +208,8 @@ def ifload_run(bench, i_side):
     analysis = f"ac lin 1 {F_IF:.9g} {F_IF:.9g}"
     folder = bench.run("ifload", body, [("zr", "real(v(ifp)-v(ifn))"), ("zi", "imag(v(ifp)-v(ifn))")],
                        analysis=analysis)
-    names, data = read_table(folder / "wave.txt")
-    row = dict(zip(names, data[0]))
-    for column in ("zr", "zi"):
-        if column not in row or not math.isfinite(row[column]):
-            raise MeasureError(f"the ifload run gave no {column}")
-    z_side = -(row["zr"] + 1j * row["zi"])
+    columns = read_columns(folder / "wave.txt", ["zr", "zi"])
+    z_side = -(columns["zr"][0] + 1j * columns["zi"][0])
     r, c = admittance(z_side, 1.0, F_IF)
     if not (r > 0 and c > 0):
         raise MeasureError(f"if_load is not a positive R // C at {F_IF / 1e6:g} MHz ({z_side:.4g} ohm)")
@@ -240,14 +240,14 @@ def nonlinearity(p, low, high):
         a1, a2 = abs(run["x1"]), abs(run["x2"])
         return 2 * current(run, 20e6) / (a1 * (1 - a3 * (0.75 * a1 ** 2 + 1.5 * a2 ** 2)))
 
-    g1, a3 = fundamental_gain(low, 0.0), 0.0
+    g1 = fundamental_gain(low, 0.0)
+    compressed = fundamental_gain(high, 0.0) < g1
     for _ in range(3):
         estimates = []
         for run in (low, high):
             a1, a2 = abs(run["x1"]), abs(run["x2"])
             worse = max(current(run, 10e6) / (a1 ** 2 * a2), current(run, 40e6) / (a1 * a2 ** 2))
             estimates.append(worse / (g1 / 2) / 0.75)
-        compressed = fundamental_gain(high, 0.0) < fundamental_gain(low, 0.0)
         a3 = math.sqrt(estimates[0] * estimates[1]) * (1 if compressed else -1)
         g1 = fundamental_gain(low, a3)
 
