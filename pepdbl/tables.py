@@ -95,26 +95,38 @@ def planned_points(command):
     return args.benches[0], list(swept), points, args.samples
 
 
-def parse_group(line, bench, names):
+def split_group(line):
+    """A line that signoff sim printed for one group of runs: its bench, corner, settings
+    (NAME=VALUE, as printed), whether it spans mismatch samples, and the text after the
+    colon (its figures, or what went wrong); None for any other line."""
     match = GROUP.match(line)
-    if not match or match["bench"] != bench:
+    if not match:
         return None
     changes = dict(pair.split("=", 1) for pair in match["changes"].split())
+    return match["bench"], match["corner"], changes, bool(match["mismatch"]), match["figures"]
+
+
+def parse_group(line, bench, names):
+    group = split_group(line)
+    if not group or group[0] != bench:
+        return None
+    _, corner, changes, mismatch, text = group
+    printed = " ".join(f"{name}={value}" for name, value in changes.items())
     try:
-        where = (match["corner"], tuple(float(changes[name]) for name in names))
+        where = (corner, tuple(float(changes[name]) for name in names))
     except (KeyError, ValueError):
         raise MeasureError(f"'{line}' does not give {', '.join(names)}")
     figures = {}
-    for word in match["figures"].split(", "):
+    for word in text.split(", "):
         found = FIGURE.match(word)
         if not found:
-            raise MeasureError(f"{where[0]} {match['changes'].strip()}: no figures, signoff printed '{match['figures']}'")
+            raise MeasureError(f"{corner} {printed}: no figures, signoff printed '{text}'")
         name, first, last = found.groups()
         try:
             figures[name] = (float(first), float(last if last is not None else first))
         except ValueError:
-            raise MeasureError(f"{where[0]} {match['changes'].strip()}: {name} has no value ({word})")
-    return where, bool(match["mismatch"]), figures
+            raise MeasureError(f"{corner} {printed}: {name} has no value ({word})")
+    return where, mismatch, figures
 
 
 def sweep_rows(text, status, command):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pepdbl.measure import MeasureError, check_grid, floored_bin, load_wave, report, run_folder, tone_bins
+from pepdbl.tables import split_group
 
 # two tones 2 MHz apart at 3.5 GHz come down at 20 and 22 MHz; their im3 products at 18
 # and 24 MHz sit on the same 2 MHz grid, so each window is 500 ns
@@ -112,7 +113,6 @@ COMPRESSION_DB = 0.25
 LIMITS = Path("signoff/pepdbl.limits.toml")
 EXTRACTED = Path("build/extracted/pepdbl_core.merged.spice")
 
-RESULT = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*)( mismatch)?: (.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
@@ -136,19 +136,18 @@ def read_run(path):
 def results(output, bench):
     """Each result line of the bench: (corner, settings, figures); figures is the message where it failed."""
     found = []
-    for line in output:
-        match = RESULT.match(line)
-        if not match or match[1] != bench or match[4]:
+    for group in filter(None, map(split_group, output)):
+        name, corner, settings, mismatch, text = group
+        if name != bench or mismatch:
             continue
-        settings = dict(item.split("=", 1) for item in match[3].split())
-        items = [FIGURE.match(item) for item in match[5].split(", ")]
+        items = [FIGURE.match(item) for item in text.split(", ")]
         if all(items):
             try:
-                found.append((match[2], settings, {item[1]: float(item[2]) for item in items}))
+                found.append((corner, settings, {item[1]: float(item[2]) for item in items}))
                 continue
             except ValueError:
                 pass
-        found.append((match[2], settings, match[5]))
+        found.append((corner, settings, text))
     return found
 
 
