@@ -242,6 +242,8 @@ lo_split and bias from their schematics, and from hand runs of their decks where
   run stopped on a time step too small (which set the model's abstol); M0 160 um, M4 50 um and
   M7 0.4 um left no mixer (gain -40 to -140 dB). Those ran with the parameter runs at -25 and
   -19 dBm; with -30 and -25 dBm: R0 92.4 um -9.0; R0 drawn as rhigh -9.8; M1 1.2 um and
-  12/12 um -12.3, too near the limit to stand as a fault; R1 as rhigh no mixer. Cause: IIP3 is
+  12/12 um -12.3, too near the limit to stand as a fault; R1 as rhigh no mixer. Two load slips in
+  `layout/pepdbl_core.tcl` (load PMOS 20 um wide, or 5 um long) did not build: the first left
+  no IFN net in the extraction, the second drew vias that Magic reported too small. Cause: IIP3 is
   set by the gm devices (R31), which these slips barely reach. Fix: the planted fault starves
   the quad through the replica's bleed device (MBLEEDR 0.15 um): -18.3 dBm at ss_cold.
