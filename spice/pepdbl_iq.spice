@@ -2,7 +2,7 @@
 
 .subckt pepdbl_iq VDD VSS RFP RFN LO IFIP IFIN IFQP IFQN IREF VBAL VIQ
 xsplit VDD VSS LO LOP LON VBAL IBS lo_split
-xquadgen VDD VSS LOP LON GIP GIN GQP GQN VIQ IBS lo_quad
+xquadgen VDD VSS LOP LON GIP GIN GQP GQN VIQ IREF lo_quad
 xcores VDD VSS RFP RFN GIP GIN GQP GQN IFIP IFIN IFQP IFQN IREF IBS iq_cores
 .ends pepdbl_iq
 
