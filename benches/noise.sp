@@ -40,6 +40,7 @@ set bias_ohms = $&ohms
 
 * a quarter lo period holds every state of the push-push pair
 echo "phase onoise gate_p gate_n" > noise.txt
+echo "* every noise source's output density at each lo phase" > contributions.txt
 foreach k 0 1 2 3 4 5 6 7
   let theta = ($k + 0.5)*pi/16
   set angle = $&theta
@@ -51,7 +52,12 @@ foreach k 0 1 2 3 4 5 6 7
   let gate_p = v(xdut.xip.xcore.xquad.gp)
   let gate_n = v(xdut.xip.xcore.xquad.gn)
   set gates = "$&gate_p $&gate_n"
-  noise v(ifp,ifn) vrfp lin 1 20e6 20e6
+
+  * the last 1 (points per summary) keeps each device's and each generator's output
+  * density in the noise plot, as onoise_DEVICE and onoise_DEVICE_GENERATOR
+  noise v(ifp,ifn) vrfp lin 1 20e6 20e6 1
+  echo "phase $angle" >> contributions.txt
+  print all >> contributions.txt
   let density = onoise_spectrum
   echo "$angle $&density $gates" >> noise.txt
 end

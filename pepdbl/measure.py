@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -204,7 +205,8 @@ def noise(args):
     gain = conversion_gain(folder, rf_frequency(args))[0]
 
     path = folder / "noise.txt"
-    onoise = read_columns(path, ["phase", "onoise"])["onoise"]
+    columns = read_columns(path, ["phase", "onoise"])
+    onoise = columns["onoise"]
     if len(onoise) < 2:
         raise MeasureError(f"{path} needs at least two LO phases")
     if np.any(onoise < 0):
@@ -213,9 +215,143 @@ def noise(args):
     s_out = np.mean(onoise ** 2)
     temperature = temperature_kelvin(args)
     nf_ssb_db = 10 * np.log10(s_out / (gain ** 2 * BOLTZMANN * temperature * R_DIFF))
-    note = (f"nf_ssb_db is an estimate from .noise over {len(onoise)} frozen LO phases, "
-            f"referred to the measured conversion gain")
-    return [("cg_db", 20 * np.log10(gain)), ("nf_ssb_db", nf_ssb_db)], [note]
+    figures = [("cg_db", 20 * np.log10(gain)), ("nf_ssb_db", nf_ssb_db)]
+    notes = [f"nf_ssb_db is an estimate from .noise over {len(onoise)} frozen LO phases, "
+             f"referred to the measured conversion gain"]
+
+    # a run folder from before the breakdown holds no contributions, and gives nf_ssb_db alone
+    if (folder / "contributions.txt").exists():
+        shares = noise_shares(folder, columns["phase"], onoise)
+        figures += [(f"nf_part_{block}_pct", 100 * share) for block, share in shares.items()]
+        notes.append("each nf_part figure is a block's share of the output noise behind nf_ssb_db, in percent, "
+                     "averaged over the same phases")
+    return figures, notes
+
+
+# noise by block
+
+# the other noise sources by ngspice's name: the schematic core, the two other cells and
+# the bench; the termination's centre-tap capacitor goes with the termination
+NOISE_NAMES = [
+    ("term", r"\.xcore\.xgm\.x(rt[pn]|cb)\."),
+    ("gm", r"\.xcore\.xgm\."),
+    ("quad", r"\.xcore\.xquad\."),
+    ("load", r"\.xcore\.xload\."),
+    ("splitter", r"\.xip\.xsplit\."),
+    ("bias", r"\.xip\.xbias\."),
+    ("source", r"^rrf[pn]$"),
+    ("bench", r"^r(next|lo|ref|bal|sup)$"),
+]
+
+# the drawn core's devices keep no schematic names, so the model and nets (drain gate
+# source bulk, or the two ends and the body) place them. cap_cmim holds a 55 mOhm series
+# resistor, which adds noise.
+DRAWN = r"\.xcore\.(x\d+)\."
+NOISE_NETS = [
+    ("dummy", r"^\S+ (\S+)( \1)+$"),
+    ("term", r"^(rsil|cap_cmim) .*vbrf"),
+    ("gm", r"^sg13_lv_nmos \S+ rf[pn] |^sg13_lv_pmos \S+ vbld "),
+    ("quad", r"^sg13_lv_nmos \S+ (xquad\.g[pn]|vref) |^(rppd|cap_cmim) .*(xquad\.g[pn]|vgq)"),
+    ("load", r"^sg13_lv_pmos \S+ xload\.ct |^(rppd|cap_cmim) .*(xload\.ct|if[pn])"),
+]
+
+
+def read_contributions(path):
+    # ngspice prints each noise plot after a phase line, one "name = value" a line
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+
+    phases, values = [], []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        name, equals, value = line.rpartition(" = ")
+        try:
+            if line.startswith("phase "):
+                phases.append(float(line.split()[1]))
+                values.append({})
+            elif equals and values:
+                values[-1][name] = float(value)
+            else:
+                raise ValueError("neither a phase nor a 'name = value' line")
+        except (ValueError, IndexError) as error:
+            raise MeasureError(f"{path} line {number}: {error}")
+    if not values:
+        raise MeasureError(f"{path} holds no phase")
+
+    names = list(values[0])
+    for phase, row in zip(phases, values):
+        if set(row) != set(names):
+            odd = sorted(set(names) ^ set(row))
+            raise MeasureError(f"{path}: phase {phase:g} differs from the first in {', '.join(odd[:3])}")
+    return np.array(phases), names, np.array([[row[name] for name in names] for row in values])
+
+
+def core_devices(path):
+    # the drawn core's devices in the run's cells: name to "model net net ..."
+    try:
+        text = re.sub(r"\n\+", " ", path.read_text().lower())
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    core = re.search(r"^\.subckt pepdbl_core .*?^\.ends", text, re.M | re.S)
+    if not core:
+        raise MeasureError(f"{path} holds no pepdbl_core")
+
+    devices = {}
+    for line in core[0].splitlines()[1:-1]:
+        fields = [field for field in line.split() if "=" not in field]
+        if fields and fields[0].startswith("x"):
+            devices[fields[0]] = " ".join([fields[-1], *fields[1:-1]])
+    return devices
+
+
+def noise_block(name, core):
+    drawn = re.search(DRAWN, name)
+    if drawn:
+        if drawn[1] not in core:
+            raise MeasureError(f"{name}: the run's pepdbl_core has no {drawn[1]}")
+        rules, text = NOISE_NETS, core[drawn[1]]
+    else:
+        rules, text = NOISE_NAMES, name
+    for block, pattern in rules:
+        if re.search(pattern, text):
+            return block
+    raise MeasureError(f"no block holds the noise of {name} ({text})")
+
+
+def noise_shares(folder, phase, onoise):
+    path = folder / "contributions.txt"
+    phases, names, values = read_contributions(path)
+    if len(phases) != len(phase) or not np.allclose(phases, phase, rtol=1e-5, atol=0):
+        raise MeasureError(f"{path} holds other LO phases than noise.txt")
+    if "onoise_spectrum" not in names:
+        raise MeasureError(f"{path} has no onoise_spectrum")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds NaN or infinite values")
+    total = values[:, names.index("onoise_spectrum")]
+    if not np.allclose(total, onoise, rtol=1e-5, atol=0):
+        raise MeasureError(f"{path}: onoise_spectrum is not the onoise of noise.txt")
+
+    # a device's generators follow its total as NAME_GENERATOR; the totals alone add up
+    sources = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = [name for name in sources if not any(name.startswith(other + "_") for other in sources)]
+    power = values[:, [names.index(name) for name in devices]] ** 2
+    if not np.allclose(power.sum(axis=1), total ** 2, rtol=1e-6, atol=0):
+        raise MeasureError(f"{path}: the devices' noise does not add up to onoise_spectrum")
+
+    core = {}
+    if any(re.search(DRAWN, name) for name in devices):
+        core = core_devices(folder / "cells.spice")
+    shares = {block: 0.0 for block, _ in NOISE_NAMES} | {"dummy": 0.0}
+    for name, column in zip(devices, power.T):
+        shares[noise_block(name.removeprefix("onoise_"), core)] += np.mean(column) / np.mean(total ** 2)
+
+    # a dummy has every terminal on one net, so its noise cannot reach the output
+    if shares.pop("dummy") > 1e-12:
+        raise MeasureError(f"{path}: the drawn core's dummies add noise")
+    return shares
 
 
 # loop gain
