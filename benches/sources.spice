@@ -1,11 +1,12 @@
 * the bench's sources with their impedances, the next stage and the supply, around the
 * nodes vdd rfp rfn lo ifp ifn iref vbal of a device under test that the including deck
-* places; powers are available powers; vrf and vlo are open-circuit peaks
+* places, and with pair = 1 viq ifqp ifqn too; powers are available powers; vrf and vlo
+* are open-circuit peaks
 
 .param flo={(frf - 20e6)/2}
 .param vrf={rfon*sqrt(200*1e-3*10**(prf/10))}
 .param vlo={sqrt(400*1e-3*10**(plo/10))}
-.param plo=4 vbal=0.9
+.param plo=4 vbal=0.9 pair=0 viq={vdd/2}
 
 * supply, 0.5 ohm, with the 30 MHz tone of the supply bench
 vsup sup 0 dc {vdd} sin({vdd} {vtone} 30e6)
@@ -41,3 +42,11 @@ rbal vbal_s vbal 1k
 * next stage
 rnext ifp ifn 20k
 cnext ifp ifn 2p
+
+* with pair = 1, viq at mid-range through the trim dac's 1 kOhm and the next stage on the q if
+.if (pair == 1)
+vviq viq_s 0 {viq}
+rviq viq_s viq 1k
+rnextq ifqp ifqn 20k
+cnextq ifqp ifqn 2p
+.endif

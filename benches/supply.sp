@@ -4,17 +4,32 @@
 .include surroundings.spice
 
 .save v(vdd) v(ifp) v(ifn)
+* pair as a vector for the control block
+.csparam pair={pair}
 
 .control
+if pair = 1
+  save v(ifqp) v(ifqn)
+end
 tran 10p 300n 100n 10p
-linearize v(vdd) v(ifp) v(ifn)
+if pair = 1
+  linearize v(vdd) v(ifp) v(ifn) v(ifqp) v(ifqn)
+else
+  linearize v(vdd) v(ifp) v(ifn)
+end
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
 let vdd = v(vdd)
 let ifp = v(ifp)
 let ifn = v(ifn)
-wrdata wave.txt vdd ifp ifn
+if pair = 1
+  let ifqp = v(ifqp)
+  let ifqn = v(ifqn)
+  wrdata wave.txt vdd ifp ifn ifqp ifqn
+else
+  wrdata wave.txt vdd ifp ifn
+end
 .endc
 
 .end

@@ -191,7 +191,12 @@ def supply(args):
     if vdd <= 1e-9 * np.max(np.abs(wave["vdd"][1])):
         raise MeasureError(f"no {F_SUPPLY / 1e6:g} MHz supply tone at the VDD pin")
     if_product = floored_bin(wave["ifp"] - wave["ifn"], F_SUPPLY, "if differential")
-    return [("psrr_if_db", 20 * np.log10(vdd / if_product))], []
+    figures = [("psrr_if_db", 20 * np.log10(vdd / if_product))]
+    if pair_setting(args):
+        q = load_wave(run_folder(args), ["ifqp", "ifqn"])
+        q_product = floored_bin(q["ifqp"] - q["ifqn"], F_SUPPLY, "q if differential")
+        figures.append(("psrr_ifq_db", 20 * np.log10(vdd / q_product)))
+    return figures, []
 
 
 def current(args):
@@ -336,6 +341,14 @@ def rf_frequency(args):
     return frequency_setting(args.frf or os.environ.get("SIGNOFF_FRF"), "RF", "frf")
 
 
+def pair_setting(args):
+    value = args.pair or os.environ.get("SIGNOFF_PAIR") or "0"
+    pair = number_setting(value, "pair")
+    if pair not in (0, 1):
+        raise MeasureError(f"pair is 0 or 1, not {value!r}")
+    return pair == 1
+
+
 def temperature_kelvin(args):
     value = args.temp or os.environ.get("SIGNOFF_TEMP") or "27"
     kelvin = number_setting(value, "temperature") + 273.15
@@ -358,6 +371,7 @@ def main(argv=None):
     parser = folder_parser("python3 -m pepdbl.measure", "Read the figures of one pepdbl bench from its run folder.",
                            "bench", BENCHES)
     parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP, else 27)")
+    parser.add_argument("--pair", help="1 where the I/Q pair ran, supply only (default: $SIGNOFF_PAIR, else 0)")
     args = parser.parse_args(argv)
     return report(f"measure {args.bench}", lambda: BENCHES[args.bench](args))
 
