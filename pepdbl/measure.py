@@ -100,10 +100,11 @@ def check_grid(f, window=WINDOW):
 
 
 def tone_bins(x, f, window=WINDOW):
-    check_grid(f, window)
+    # f below zero reads the clockwise side of a complex x
+    check_grid(abs(f), window)
     count = x.shape[1]
     dt = window / count
-    if f >= 0.5 / dt:
+    if abs(f) >= 0.5 / dt:
         raise MeasureError(f"tone at {f:.9g} Hz is above the Nyquist frequency {0.5 / dt:.9g} Hz")
     n = np.arange(count)
     first, second = (2 / count) * (x @ np.exp(-2j * np.pi * f * n * dt))
@@ -223,6 +224,42 @@ def noise(args):
     return [("cg_db", 20 * np.log10(gain)), ("nf_ssb_db", nf_ssb_db)], [note]
 
 
+# i/q pair
+
+def iq(args):
+    frf = rf_frequency(args)
+    f_lo = lo_frequency(args, frf)
+    f_if = frf - 2 * f_lo
+    if f_if == 0:
+        raise MeasureError(f"RF {frf:.9g} Hz sits on 2xLO; there is no IF")
+    # with q's 2xlo 90 deg behind i's, a tone above 2xlo turns clockwise in z = i + jq
+    side = 1 if f_if > 0 else -1
+    f_if = abs(f_if)
+
+    wave = load_wave(run_folder(args), ["rfp", "rfn", "ifip", "ifin", "ifqp", "ifqn", "vrefi", "vrefq"])
+    rf = tone_bins(wave["rfp"] - wave["rfn"], frf)[1]
+    i, q = wave["ifip"] - wave["ifin"], wave["ifqp"] - wave["ifqn"]
+    i_if, q_if = tone_bins(i, f_if)[1], tone_bins(q, f_if)[1]
+    if rf == 0:
+        raise MeasureError(f"no RF tone at {frf:.9g} Hz across rfp and rfn")
+    if i_if == 0:
+        raise MeasureError(f"no IF tone at {f_if:.9g} Hz across ifip and ifin")
+
+    z = i + 1j * q
+    wanted = abs(tone_bins(z, -side * f_if)[1])
+    image = floored_bin(z, side * f_if, "image")
+    ratio = q_if / i_if
+    return [
+        ("irr_db", 20 * np.log10(wanted / image)),
+        ("iq_phase_deg", side * np.degrees(np.angle(ratio * np.exp(-0.5j * np.pi * side)))),
+        ("iq_gain_db", 20 * np.log10(abs(ratio))),
+        ("cg_i_db", 20 * np.log10(abs(i_if) / abs(rf))),
+        ("cg_q_db", 20 * np.log10(abs(q_if) / abs(rf))),
+        ("vref_i_2lo_mv", 1e3 * abs(tone_bins(wave["vrefi"], 2 * f_lo)[1])),
+        ("vref_q_2lo_mv", 1e3 * abs(tone_bins(wave["vrefq"], 2 * f_lo)[1])),
+    ], []
+
+
 # loop gain
 
 LO_BAND = ((2.3e9 - F_IF) / 2, (5.8e9 - F_IF) / 2)
@@ -307,7 +344,7 @@ def stab(args):
     return stability_margins(columns["frequency"], loop_gain(columns))
 
 
-BENCHES = {"conv": conv, "leak": leak, "supply": supply, "current": current, "noise": noise, "stab": stab}
+BENCHES = {"conv": conv, "leak": leak, "supply": supply, "current": current, "noise": noise, "stab": stab, "iq": iq}
 
 
 # settings
@@ -341,6 +378,12 @@ def rf_frequency(args):
     return frequency_setting(args.frf or os.environ.get("SIGNOFF_FRF"), "RF", "frf")
 
 
+def lo_frequency(args, frf):
+    # a bench that holds the lo sets flo; otherwise the lo sits 20 MHz below half the rf
+    value = args.flo or os.environ.get("SIGNOFF_FLO")
+    return frequency_setting(value, "LO", "flo") if value else (frf - F_IF) / 2
+
+
 def pair_setting(args):
     value = args.pair or os.environ.get("SIGNOFF_PAIR") or "0"
     pair = number_setting(value, "pair")
@@ -371,6 +414,7 @@ def main(argv=None):
     parser = folder_parser("python3 -m pepdbl.measure", "Read the figures of one pepdbl bench from its run folder.",
                            "bench", BENCHES)
     parser.add_argument("--temp", help="simulation temperature in C (default: $SIGNOFF_TEMP, else 27)")
+    parser.add_argument("--flo", help="LO frequency in Hz, iq only (default: $SIGNOFF_FLO, else (frf - 20 MHz)/2)")
     parser.add_argument("--pair", help="1 where the I/Q pair ran, supply only (default: $SIGNOFF_PAIR, else 0)")
     args = parser.parse_args(argv)
     return report(f"measure {args.bench}", lambda: BENCHES[args.bench](args))
