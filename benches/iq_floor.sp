@@ -5,8 +5,11 @@
 .include ../spice/pepdbl_sym.spice
 .include sources.spice
 
-* sources.spice sets pair = 0; this later .param wins and adds the q next stage
-.param pair=1
+* sources.spice sets pair = 0; this later .param wins and adds the q next stage. The rf
+* sources here are stiff: on the shared port each core's 2xlo ripple reaches the other
+* core's gm gates as common mode, a coupling of the design that the iq rows judge, and at
+* 50 ohm it would read 34 dB here instead of the method's floor
+.param pair=1 rsrc=1m
 
 * the bench phases stand in for the splitter and lo_quad in this deck alone: four lo
 * phases, q lagging i by 45 deg and so by 90 deg at 2xlo, each through 100 ohm as from

@@ -6,7 +6,7 @@
 .param flo={(frf - 20e6)/2}
 .param vrf={rfon*sqrt(200*1e-3*10**(prf/10))}
 .param vlo={sqrt(400*1e-3*10**(plo/10))}
-.param plo=4 vbal=0.9 pair=0 viq={vdd/2}
+.param plo=4 vbal=0.9 pair=0 viq={vdd/2} rsrc=50
 
 * supply, 0.5 ohm, with the 30 MHz tone of the supply bench
 vsup sup 0 dc {vdd} sin({vdd} {vtone} 30e6)
@@ -16,8 +16,8 @@ vmdd sup_pin vdd 0
 * rf: two antiphase 50 ohm sources (an ideal balun) and dc blocks
 vrfp rf_sp 0 sin(0 {vrf} {frf}) ac 1
 vrfn rf_sn 0 sin(0 {-vrf} {frf})
-rrfp rf_sp rf_bp 50
-rrfn rf_sn rf_bn 50
+rrfp rf_sp rf_bp {rsrc}
+rrfn rf_sn rf_bn {rsrc}
 crfp rf_bp rf_mp 100p
 crfn rf_bn rf_mn 100p
 vmrfp rf_mp rfp 0

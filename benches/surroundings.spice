@@ -15,12 +15,7 @@
 .include ../build/cells/if_load.spice
 .include ../build/cells/bias.spice
 .include ../build/cells/iq_gm.spice
-
-* lo_quad is not in the tree yet. Its diode names a model that does not exist, so a pair
-* run stops on it until signoff supplies the cell; a single-mixer run never reaches it.
-.subckt lo_quad VDD VSS LOP LON GIP GIN GQP GQN VIQ IBS
-dabsent VIQ VSS lo_quad_is_not_in_the_tree
-.ends lo_quad
+.include ../build/cells/lo_quad.spice
 
 * the single mixer, or with pair = 1 the i/q pair with its i core on ifp ifn; each as the
 * ip, or with symmetric = 1 as its perfectly symmetric copy

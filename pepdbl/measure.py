@@ -225,12 +225,10 @@ def noise(args):
     notes = [f"nf_ssb_db is an estimate from .noise over {len(onoise)} frozen LO phases, "
              f"referred to the measured conversion gain"]
 
-    # a run folder from before the breakdown holds no contributions, and gives nf_ssb_db alone
-    if (folder / "contributions.txt").exists():
-        shares = noise_shares(folder, columns["phase"], onoise)
-        figures += [(f"nf_part_{block}_pct", 100 * share) for block, share in shares.items()]
-        notes.append("each nf_part figure is a block's share of the output noise behind nf_ssb_db, in percent, "
-                     "averaged over the same phases")
+    shares = noise_shares(folder, columns["phase"], onoise)
+    figures += [(f"nf_part_{block}_pct", 100 * share) for block, share in shares.items()]
+    notes.append("each nf_part figure is a block's share of the output noise behind nf_ssb_db, in percent, "
+                 "averaged over the same phases")
     return figures, notes
 
 
@@ -362,9 +360,16 @@ def noise_shares(folder, phase, onoise):
 
 # i/q pair
 
+IQ_COLUMNS = ["rfp", "rfn", "ifip", "ifin", "ifqp", "ifqn", "vrefi", "vrefq"]
+
+
 def iq(args):
     frf = rf_frequency(args)
-    f_lo = lo_frequency(args, frf)
+    wave = load_wave(run_folder(args), IQ_COLUMNS)
+    return iq_figures(wave, frf, lo_frequency(args, frf)), []
+
+
+def iq_figures(wave, frf, f_lo):
     f_if = frf - 2 * f_lo
     if f_if == 0:
         raise MeasureError(f"RF {frf:.9g} Hz sits on 2xLO; there is no IF")
@@ -372,7 +377,6 @@ def iq(args):
     side = 1 if f_if > 0 else -1
     f_if = abs(f_if)
 
-    wave = load_wave(run_folder(args), ["rfp", "rfn", "ifip", "ifin", "ifqp", "ifqn", "vrefi", "vrefq"])
     rf = tone_bins(wave["rfp"] - wave["rfn"], frf)[1]
     i, q = wave["ifip"] - wave["ifin"], wave["ifqp"] - wave["ifqn"]
     i_if, q_if = tone_bins(i, f_if)[1], tone_bins(q, f_if)[1]
@@ -393,7 +397,7 @@ def iq(args):
         ("cg_q_db", 20 * np.log10(abs(q_if) / abs(rf))),
         ("vref_i_2lo_mv", 1e3 * abs(tone_bins(wave["vrefi"], 2 * f_lo)[1])),
         ("vref_q_2lo_mv", 1e3 * abs(tone_bins(wave["vrefq"], 2 * f_lo)[1])),
-    ], []
+    ]
 
 
 # loop gain

@@ -57,7 +57,48 @@ def headroom(args):
     return figures + [("sat_margin_worst_v", min(value for _, value in figures))]
 
 
-CHECKS = {"lo": lo_drive, "headroom": headroom}
+def iq_lo_drive(args):
+    # the pair's lo path: each quad gate against its core's vref - vgq, the gates' common
+    # mode, the polyphase's output, each core's vref at 2xlo, i against q at the gates,
+    # and the i buffer's delay from the interpolator to the gates
+    frf = rf_frequency(args)
+    f_lo = (frf - F_IF) / 2
+    wave = load_wave(run_folder(args), ["lop", "lon", "p0", "p1", "p2", "p3", "ringi", "ringib", "gip", "gin",
+                                        "gqp", "gqn", "vrefi", "vgqi", "vrefq", "vgqq"])
+    bins = {name: tone_bins(values, f_lo)[1] for name, values in wave.items()}
+
+    peaks, margins = [], []
+    for gate, (vref, vgq) in (("gip", ("vrefi", "vgqi")), ("gin", ("vrefi", "vgqi")),
+                              ("gqp", ("vrefq", "vgqq")), ("gqn", ("vrefq", "vgqq"))):
+        peak = np.max(wave[gate][1]) - np.mean(wave[gate][1])
+        peaks.append(peak)
+        margins.append(peak - (np.mean(wave[vref][1] - wave[vgq][1]) + SWITCH_MARGIN))
+
+    i_gate, q_gate = bins["gip"] - bins["gin"], bins["gqp"] - bins["gqn"]
+    if i_gate == 0 or q_gate == 0:
+        raise MeasureError(f"no LO at {f_lo:.9g} Hz across a core's gates")
+    common = max(abs(bins["gip"] + bins["gin"]) / abs(i_gate), abs(bins["gqp"] + bins["gqn"]) / abs(q_gate))
+    a, b = bins["p0"] - bins["p2"], bins["p1"] - bins["p3"]
+    ring = bins["ringi"] - bins["ringib"]
+    # q lags i by 45 deg at the lo; its error counts twice at 2xlo
+    lag = -np.degrees(np.angle(q_gate / i_gate))
+    delay = -np.angle(i_gate / ring) / (2 * np.pi * f_lo)
+
+    return [
+        ("gate_margin_v", min(margins)),
+        ("gate_peak_v", min(peaks)),
+        ("gate_cm_pct", 100 * common),
+        ("gate_fund_i_v", abs(i_gate) / 2),
+        ("gate_iq_2lo_deg", 2 * (lag - 45)),
+        ("gate_iq_gain_db", 20 * np.log10(abs(q_gate) / abs(i_gate))),
+        ("poly_ratio_db", 20 * np.log10(abs(a) / abs(b))),
+        ("poly_angle_deg", np.degrees(np.angle(a / b))),
+        ("vref_2lo_mv", 1e3 * max(abs(tone_bins(wave["vrefi"], 2 * f_lo)[1]), abs(tone_bins(wave["vrefq"], 2 * f_lo)[1]))),
+        ("buffer_delay_ps", 1e12 * (delay % (1 / f_lo))),
+    ]
+
+
+CHECKS = {"lo": lo_drive, "headroom": headroom, "iqlo": iq_lo_drive}
 
 
 def main(argv=None):

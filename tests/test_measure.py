@@ -306,17 +306,44 @@ def test_noise_estimate_from_phases(tmp_path, capsys, monkeypatch, environment, 
     grid = Sampling()
     write_wave(tmp_path, mixer_columns(grid, rf=14e-3, if_amplitude=30e-3), grid.time)
     shutil.copy(CASES / "noise.txt", tmp_path / "noise.txt")
+    source_only_contributions(tmp_path)
 
     code, figures, out, err = measure(capsys, "noise", tmp_path, "--frf", str(FRF), *options)
 
     assert code == 0, err
-    assert set(figures) == {"cg_db", "nf_ssb_db"}
+    assert {"cg_db", "nf_ssb_db", "nf_part_source_pct"} <= set(figures)
+    assert figures["nf_part_source_pct"] == pytest.approx(100)
     assert figures["cg_db"] == pytest.approx(db20(30 / 14), abs=1e-3)
     assert figures["nf_ssb_db"] == pytest.approx(expected_nf_db(30 / 14, temperature), abs=0.01)
     notes = [line for line in out.splitlines() if not FIGURE.match(line)]
-    assert len(notes) == 1
+    assert len(notes) == 2
     assert "4 frozen LO phases" in notes[0]
     assert "=" not in notes[0]
+
+
+def source_only_contributions(folder):
+    # every phase's noise from the rf source resistor alone
+    rows = read_table_rows(folder / "noise.txt")
+    lines = []
+    for phase, onoise in rows:
+        lines += [f"phase {phase}", f"onoise_spectrum = {onoise}", f"onoise_rrfp = {onoise}"]
+    (folder / "contributions.txt").write_text("\n".join(lines) + "\n")
+
+
+def read_table_rows(path):
+    return [tuple(float(field) for field in line.split()) for line in path.read_text().splitlines()[1:] if line.strip()]
+
+
+def test_noise_without_contributions_fails(tmp_path, capsys):
+    grid = Sampling()
+    write_wave(tmp_path, mixer_columns(grid, rf=14e-3, if_amplitude=30e-3), grid.time)
+    shutil.copy(CASES / "noise.txt", tmp_path / "noise.txt")
+
+    code, figures, out, err = measure(capsys, "noise", tmp_path, "--frf", str(FRF))
+
+    assert code != 0
+    assert "contributions.txt" in err
+    assert figures == {}
 
 
 def test_noise_needs_two_phases(tmp_path, capsys):
