@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists model deps typical test review crossings two_tone layout extract lvs-netlist layout-png clean \
+.PHONY: all netlists model deps typical test review review_iq crossings two_tone iq_trim iq_checks layout extract lvs-netlist layout-png clean \
 	datasheet-runs datasheet-values datasheet-sweeps plots datasheet
 
 all: netlists model layout extract
@@ -88,6 +88,7 @@ deps:
 
 typical: deps all
 	signoff sim signoff/pepdbl.toml conv leak supply current model --corner tt --samples 0
+	signoff sim signoff/iq.toml iq --corner tt --samples 0
 
 test: deps
 	python3 -m pytest -q tests
@@ -95,7 +96,7 @@ test: deps
 # design-review runs, recorded in doc/review-runs.md; JOBS='-j 2' shares the machine
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 JOBS ?=
-review: deps all
+review: deps all review_iq
 	{ echo "# Design-review runs"; echo; \
 	  echo "Written by \`make review\`; each line is one signoff sim run of signoff/pepdbl.toml, with the drawn and extracted core and lo_split and bias from their schematics. The mismatch lines give each figure's range over 16 samples; the vbal lines put the balance pin at the ends of its trim range. review_headroom reads the devices' operating points, which the extraction renumbers, so it runs on the schematic (--schematic)."; echo; \
 	  echo '```'; \
@@ -179,3 +180,40 @@ datasheet:
 
 clean:
 	rm -rf build
+
+# the pair's lo drive at the quad gates, recorded in doc/review-iq-runs.md: every corner and band
+# point; the buffers' delay spread on 16 samples at ss_hot and ff_hot, 2.89 GHz; and the same
+# samples with exact antiphase splitter outputs from the bench (review_iq_exact)
+review_iq: deps all
+	{ echo "# Design-review runs of the I/Q pair"; echo; \
+	  echo "Written by \`make review_iq\`; each line is one signoff sim run of signoff/iq.toml on the schematic. The mismatch lines give each figure's range over 16 fixed-seed samples (sigma in brackets)."; echo; \
+	  echo '```'; \
+	  signoff sim signoff/iq.toml review_iq --corner $(CORNERS) --at frf=2.3e9,3.5e9,5.8e9 $(JOBS) | grep '^review_'; \
+	  signoff sim signoff/iq.toml review_iq review_iq_exact --corner ss_hot,ff_hot --at frf=5.8e9 --samples 16 $(JOBS) | grep '^review_'; \
+	  echo '```'; } > build/review-iq-runs.md
+	mv build/review-iq-runs.md doc/review-iq-runs.md
+
+# the pair's mismatch sweep at its worst band point at every corner, and the VIQ search on each
+# sample at TRIM_CORNERS, recorded in doc/iq-trim.md; each line gives a figure's range over 16
+# samples
+TRIM_CORNERS ?= $(CORNERS)
+iq_trim: deps all
+	{ echo "# I/Q trim runs"; echo; \
+	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed)."; echo; \
+	  echo '```'; \
+	  signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) | grep -E '^(iq|row) '; \
+	  signoff sim signoff/iq.toml iq_trim --corner $(TRIM_CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) | grep '^iq_trim '; \
+	  echo '```'; } > build/iq-trim.md
+	mv build/iq-trim.md doc/iq-trim.md
+
+# the image tone at 2xLO - 20 MHz against the one-run figure at tt, and one iq case at
+# reltol 1e-5 (sweeps/iq_reltol.toml), recorded in doc/iq-checks.md
+iq_checks: deps all
+	{ echo "# I/Q method checks"; echo; \
+	  echo "Written by \`make iq_checks\`; schematic, tt. The first line is the wanted tone at 3.5 GHz with the LO at 1.74 GHz, the second the image tone at 3.46 GHz with the same LO, whose irr_db is its own bin over the wanted bin; the third repeats the first at reltol 1e-5."; echo; \
+	  echo '```'; \
+	  signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.5e9 --at flo=1.74e9 $(JOBS) | grep '^iq '; \
+	  signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.46e9 --at flo=1.74e9 $(JOBS) | grep '^iq '; \
+	  signoff sim sweeps/iq_reltol.toml iq --corner tt --samples 0 --at frf=3.5e9 --out build/iq_reltol $(JOBS) | grep '^iq '; \
+	  echo '```'; } > build/iq-checks.md
+	mv build/iq-checks.md doc/iq-checks.md

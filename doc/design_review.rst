@@ -389,3 +389,283 @@ and from hand runs of their decks where named. No block changed topology.
      - none yet: a run of the ports bench against VREF - VGQ would test the cause
      - ports bench (``doc/datasheet/ports.csv``)
      - open; listed in signoff/pending
+
+
+I/Q pair
+--------
+
+The plan's I/Q section was reviewed before design work (its findings keep the plan's own
+identifiers R21 to R27, which are not the R21 to R35 of the mixer's tables above). lo_quad
+then took a different structure from the plan's (differential current-mode buffers, a ring
+interpolator with dummies); a reviewer given only the specification and that changed plan
+found R36 to R46 before sizing. After exploratory runs the structure changed again (no input
+stage, three stages and followers a path), and a second reviewer, given the same two kinds of
+document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" is
+``signoff run signoff/iq.toml``, the run that CI makes; every figure is from the schematic.
+
+.. list-table:: Review of the I/Q plan
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R21
+     - an interpolator placed about P0 turns the polyphase's amplitude error into I/Q phase
+       error at first order
+     - two stages, rho -0.62 dB: 5.7 deg at the IF at tt, 13 to 14 deg at the RC corners
+     - high
+     - I and Q about the bisector (22.5, 67.5 deg), a third polyphase stage, poles 1.0, 1.8 and
+       3.15 GHz
+     - ``review_iq`` (make review_iq): the polyphase's ratio and angle, the I/Q angle at the gates
+     - closed: built as planned; the first stage is fed [OA, CM, OB, CM] so that its outputs
+       are 90 deg apart exactly, and review_iq reads poly_ratio_db -0.12 to +0.19 dB at tt
+   * - R22
+     - the quad gates starve behind the network
+     - 0.21 to 0.28 V at LOP/LON into a 300 ohm network, under 0.1 V at the gates
+     - high
+     - gain after the network; the amplitude chain stated in the cell
+     - ``review_iq`` gate_peak_v and gate_margin_v at every corner and band point
+     - open: the chain gives 0.26 to 0.35 V at tt and 0.19 to 0.26 V at ss_hot
+       (``cells/lo_quad.sch`` notes); the peak misses VREF - VGQ + 0.1 V at 2.89 GHz at tt and
+       at every band point at 85 C; see R36 and R48
+   * - R23
+     - buffer delay mismatch about 1.1 ps sigma
+     - four copies of the splitter's stage: 2.2 to 2.5 deg sigma at the IF
+     - high
+     - buffers whose delay is set by rppd and capacitance; VIQ trims Q against I
+     - ``review_iq`` buffer_delay_ps on 16 samples at ss_hot and ff_hot (make review_iq);
+       irr_mismatch and iq_gain_mismatch (signoff run iq); make iq_trim
+     - open: the worst of 16 samples reads about 26.5 dB untrimmed at 5.8 GHz against 30 dB;
+       trimmed figures in ``doc/iq-trim.md``
+   * - R24
+     - the splitter's imbalance moves I against Q at second order
+     - ss_hot, 2.89 GHz: 9 % common mode; single-ended stages carry 14 to 21 % to the gates
+     - medium
+     - differential stages that reject common mode
+     - ``review_iq`` gate_cm_pct; ``review_iq`` against ``review_iq_exact`` (exact antiphase
+       splitter outputs) on the same 16 samples (make review_iq)
+     - closed on the nominal: gate common mode 0.22 to 0.43 % of the differential at tt; the
+       sample comparison is in ``doc/review-iq-runs.md``
+   * - R25
+     - a symmetric copy cannot read the IRR method's floor
+     - the copy keeps the network's systematic error
+     - medium
+     - floor on symmetric cores driven by exact 45 deg bench phases; a pytest case of known
+       IRR; one case at reltol 1e-5
+     - floor_irr (signoff run iq); ``tests/test_iq.py``; make iq_checks
+     - closed: 61.1 dB with stiff RF sources; at 50 ohm the same deck reads 34.3 dB, which is
+       the cores' coupling of R58, not the method
+   * - R26
+     - shared VREF and VGQ couple the cores' switching instants
+     - about 3 deg at the IF at every corner
+     - high
+     - each core's VREF and VGQ through 10 kOhm of rppd
+     - vref_i_2lo_mv and vref_q_2lo_mv of the iq bench
+     - closed: each core's VREF carries 2 to 7 mV of 2xLO (iq bench); the cores still couple
+       through the RF port (R58)
+   * - R27
+     - every pair row at every corner and sample breaks CI's time
+     - about 430 pair runs
+     - medium
+     - one pair run timed first; CI holds the nominal rows, 16 samples at the worst band point,
+       isolation and supply tone at ss_hot, S11 at 5.8 GHz, the floor; trims and the full sweep
+       in make iq_trim
+     - the wall time that .ci/run prints (README)
+     - closed: one iq run takes 50 to 60 s on one thread; see the README for the CI time
+
+.. list-table:: Review of the changed lo_quad plan (input pair, two-stage buffers)
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R36
+     - the amplitude chain does not close at 2.89 GHz; the driver never limits
+     - ss_hot, 2.89 GHz: 27 mV a side into the pre-amplifier, 68 mV at the gates
+     - high
+     - budget the chain in dB; a third gain stage
+     - the amplitude chain in ``cells/lo_quad.sch``; ``review_iq``
+     - partly closed: three stages and followers give 0.26 V at tt and 0.19 V at ss_hot at
+       2.89 GHz, still under target (R48)
+   * - R37
+     - the input pair's third harmonic moves I against Q
+     - 8 % H3 at the polyphase input: -4 to +5 deg at the IF
+     - high
+     - a linear input, H3 under 0.3 %
+     - iq_phase rows; ``doc/failures.md``
+     - changed: no input stage; lo_split's own 0.4 to 0.9 % reaches the network (R53)
+   * - R38
+     - a limiting driver fails the duty at the low band
+     - 1.14 GHz: steering share 13 % against 27 % for a sine; CG about -5 dB
+     - high
+     - keep the drive sinusoidal
+     - ``doc/failures.md`` (square drive 9 to 12 dB down in the cores' run)
+     - closed: linear stages; stage C compresses at tt (12 % H3 at 1.14 GHz)
+   * - R39
+     - the driver has no headroom for its swing at 1.14 V
+     - ss_cold: tail node 0.15 V with 0.88 to 0.97 V across the load
+     - medium
+     - I times R at most 0.6 V
+     - the stage C attempts in ``doc/failures.md``
+     - open: stage C's swing sets the gate amplitude (R47)
+   * - R40
+     - the MOS-capacitor trim is one-sided, its slope varies 190-fold
+     - control referred to VDD/2: 0.3 fF of range above it at ss_cold
+     - high
+     - drive the I and Q banks oppositely about a level where the capacitors turn on
+     - ``iq_trim``; make iq_trim
+     - closed: a trim pair moves VCI and VCQ oppositely about VDD - 0.4 V on the followers'
+       gates; VIQ 0.3 to 0.9 V moves Q against I by -2.7 to +3.0 deg at 1.14 GHz and -4.7 to
+       +4.9 deg at 2.89 GHz (small-signal run)
+   * - R41
+     - two gm pairs on one port fail S11
+     - ff_cold, 5.8 GHz: -10.1 dB estimated
+     - high
+     - keep the port's capacitance under 366 fF a side
+     - s11 (signoff run iq)
+     - see the s11 row in signoff/pending or the README
+   * - R42
+     - the I/Q budget does not add up to the IRR rows
+     - 1 deg and 0.2 dB give 36.8 dB; 0.3 ps a buffer gives 29.6 dB on the worst sample
+     - medium
+     - 0.5 deg and 0.1 dB nominal; 0.15 ps a buffer
+     - irr rows (signoff run iq)
+     - open: the targets stay the plan's; irr rows judge the combination
+   * - R43
+     - the current budget was over 15 mA before any added gain
+     - 3.24 + 1.48 + 10.3 mA
+     - medium
+     - rebudget from the measured 3.24 mA
+     - idd (signoff run iq)
+     - open: 17 mA at tt (R55)
+   * - R44
+     - the CI time does not fit
+     - 150 pair runs at 24 to 60 s
+     - medium
+     - as R27
+     - .ci/run's wall time (README)
+     - see R27
+   * - R45
+     - the 29:12 ratio leaves 0.08 deg at 2xLO, not 0.04
+     - arithmetic
+     - low
+     - state 0.08 deg
+     - ``cells/lo_quad.sch``
+     - closed
+   * - R46
+     - every tail mirrored from lo_split's 0.91 um diode
+     - 6 to 10 % sigma on the tails
+     - low
+     - lo_quad's own IREF branch through large devices
+     - ``cells/lo_quad.sch`` (MB1 to MB4 from the IREF node, 2u/2u units)
+     - closed
+
+.. list-table:: Review of the revised lo_quad plan (no input stage, three stages and followers)
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R47
+     - the stages cannot be biased at 1.14 V as first sized
+     - ss_cold: stage 3 drops 1.08 V, its pair in triode, tails starved
+     - high
+     - each stage's DC drop under about 0.25 V, or AC coupling
+     - ``doc/failures.md`` (stage C of 1.2 kOhm)
+     - partly closed: stage C 630 ohm at 2.05 mA (0.65 V drop); it still meets its swing
+       limit at tt
+   * - R48
+     - the followers cannot put 0.35 to 0.45 V on the gates at 2.89 GHz
+     - ss_cold: 0.38 V for 0.53 V at the follower's gate, sink out of saturation
+     - high
+     - a stage with mid-rail output that swings 0.47 V cleanly
+     - ``review_iq`` gate_peak_v; cg rows (signoff run iq)
+     - open: 0.26 V at tt and 0.19 V at ss_hot, 2.89 GHz; the hot corners' CG rows miss
+   * - R49
+     - MOS-gate dummies do not match a real stage input
+     - 1.8 to 3.1 deg at the IF against real stages on all eight nodes
+     - high
+     - real first-stage copies on the unused nodes
+     - iq_phase rows (signoff run iq)
+     - open: dummy width set for the least error (16 um); the copies (3.6 mA) were not taken
+       for current; the nominal phase rows carry what remains
+   * - R50
+     - the VIQ trim has almost no range
+     - 4.68 to 4.52 fF over the control range; 0.05 deg at the IF
+     - high
+     - place the control where the capacitors turn on
+     - ``iq_trim``
+     - closed (R40)
+   * - R51
+     - the component limits do not add up to the IRR limits
+     - as R42
+     - medium
+     - as R42
+     - irr rows
+     - open (R42)
+   * - R52
+     - the cores' coupling breaks the floor and the phase row
+     - 88.2 deg at 0.45 V; no figure for a VREF tap
+     - high
+     - cascode each gm pair
+     - floor_irr and iq_phase rows
+     - open: no cascode (no headroom at ss_cold under the signed-off quad and load); the floor
+       reads the method on stiff sources (R25, R58)
+   * - R53
+     - lo_split's third harmonic reaches I and Q differently
+     - 0.9 % H3: up to 1.1 deg at the IF
+     - medium
+     - low-pass ahead of the network or less H3
+     - iq_phase rows
+     - open: not filtered; part of the nominal phase error
+   * - R54
+     - the gate amplitude cannot be held in a 2.2 dB window across the band
+     - tt: 4.9 dB of tilt from 1.14 to 2.89 GHz in small signal
+     - medium
+     - an amplitude loop, or a limiter and filter
+     - ``review_iq`` gate_fund_i_v
+     - open: 0.35 to 0.26 V at tt (2.5 dB, after stage C's compression)
+   * - R55
+     - the supply current is undercounted
+     - 19 to 21 mA with the listed stages
+     - medium
+     - budget lo_quad before sizing
+     - idd (signoff run iq)
+     - open: 17 mA at tt
+   * - R56
+     - little S11 margin with two gm pairs
+     - ff_cold, 5.8 GHz: -10.4 dB; -9.8 dB with 30 fF more routing
+     - low
+     - RF routing under 15 fF a side
+     - s11 (signoff run iq); iq_gm carries 15 fF a side
+     - see the s11 row
+   * - R57
+     - a VREF tap breaks the overdrive rule and moves the single mixer's bias
+     - 40 mV more needs 0.385 to 0.405 V at the gates
+     - low
+     - its own mirror leg
+     - none
+     - closed: no tap was built
+   * - R58
+     - the two cores couple through the shared RF port
+     - exact 45 deg drives at 0.45 V, tt, 3.5 GHz: IF phases 88.2 deg apart; stiff RF sources
+       0.06 deg; falls with the gate amplitude (0.66 deg at 0.35 V)
+     - high
+     - a cascode in each gm pair or a lower duty term; neither is taken (R52)
+     - floor_irr at 50 ohm against stiff sources (hand run); iq_phase rows
+     - open: the nominal phase rows carry it

@@ -111,3 +111,60 @@ def test_headroom_needs_its_pairs(tmp_path, capsys):
 
 def test_headroom_missing_file(tmp_path, capsys):
     assert "missing" in fails(capsys, ["headroom", "--dir", str(tmp_path)])
+
+
+# the pair's lo drive
+
+def pair_lo(tmp_path, q_lag_deg=45.0, q_amplitude=0.35, i_common=0.0, poly_ratio=1.0, delay_ps=90.0):
+    grid = Sampling()
+    w = 2 * np.pi * F_LO
+    ring_phase = 0.3
+    gate_phase = ring_phase - w * delay_ps * 1e-12
+    columns = {
+        "lop": 0.5 + grid.tone(F_LO, 0.3), "lon": 0.5 + grid.tone(F_LO, 0.3, np.pi),
+        "p0": 0.9 + grid.tone(F_LO, 0.05 * poly_ratio), "p1": 0.9 + grid.tone(F_LO, 0.05, -np.pi / 2),
+        "p2": 0.9 + grid.tone(F_LO, 0.05 * poly_ratio, np.pi), "p3": 0.9 + grid.tone(F_LO, 0.05, np.pi / 2),
+        "ringi": 0.9 + grid.tone(F_LO, 0.05, ring_phase), "ringib": 0.9 + grid.tone(F_LO, 0.05, ring_phase + np.pi),
+        "gip": 0.58 + grid.tone(F_LO, 0.35, gate_phase) + grid.tone(F_LO, i_common, gate_phase),
+        "gin": 0.58 + grid.tone(F_LO, 0.35, gate_phase + np.pi) + grid.tone(F_LO, i_common, gate_phase),
+        "gqp": 0.58 + grid.tone(F_LO, q_amplitude, gate_phase - np.radians(q_lag_deg)),
+        "gqn": 0.58 + grid.tone(F_LO, q_amplitude, gate_phase - np.radians(q_lag_deg) + np.pi),
+        "vrefi": 0.85 + grid.tone(2 * F_LO, 0.004), "vgqi": grid.constant(0.66),
+        "vrefq": 0.85 + grid.tone(2 * F_LO, 0.006), "vgqq": grid.constant(0.68),
+    }
+    write_wave(tmp_path, columns, grid.time)
+    return ["iqlo", "--dir", str(tmp_path), "--frf", str(FRF)]
+
+
+def test_pair_lo_known_answer(tmp_path, capsys):
+    found = figures(capsys, pair_lo(tmp_path, q_lag_deg=46.0, q_amplitude=0.30, i_common=0.035, poly_ratio=1.05))
+    # the q gates are the smaller, but gin loses the common mode against the i core's
+    # larger vref - vgq: 0.315 - 0.19 - 0.1 against 0.30 - 0.17 - 0.1
+    assert found["gate_peak_v"] == pytest.approx(0.30, abs=1e-3)
+    assert found["gate_margin_v"] == pytest.approx(0.315 - 0.19 - 0.1, abs=1e-3)
+    assert found["gate_iq_2lo_deg"] == pytest.approx(2.0, abs=1e-2)
+    assert found["gate_iq_gain_db"] == pytest.approx(20 * np.log10(0.30 / 0.35), abs=1e-3)
+    assert found["gate_cm_pct"] == pytest.approx(100 * 0.035 / 0.35, abs=1e-2)
+    assert found["poly_ratio_db"] == pytest.approx(20 * np.log10(1.05), abs=1e-3)
+    assert found["poly_angle_deg"] == pytest.approx(90.0, abs=1e-2)
+    assert found["vref_2lo_mv"] == pytest.approx(6.0, abs=1e-3)
+    assert found["buffer_delay_ps"] == pytest.approx(90.0, abs=0.01)
+
+
+def test_pair_lo_sign_of_the_phase_error(tmp_path, capsys):
+    late = figures(capsys, pair_lo(tmp_path, q_lag_deg=46.0))
+    early = figures(capsys, pair_lo(tmp_path, q_lag_deg=44.0))
+    assert late["gate_iq_2lo_deg"] == pytest.approx(2.0, abs=1e-2)
+    assert early["gate_iq_2lo_deg"] == pytest.approx(-2.0, abs=1e-2)
+
+
+def test_pair_lo_missing_column_fails(tmp_path, capsys):
+    argv = pair_lo(tmp_path)
+    text = (tmp_path / "wave.txt").read_text().replace("gqn", "gqx", 1)
+    (tmp_path / "wave.txt").write_text(text)
+    assert "gqn" in fails(capsys, argv)
+
+
+def test_pair_lo_without_gate_drive_fails(tmp_path, capsys):
+    argv = pair_lo(tmp_path, q_amplitude=0.0)
+    assert "gates" in fails(capsys, argv)

@@ -247,3 +247,73 @@ lo_split and bias from their schematics, and from hand runs of their decks where
   no IFN net in the extraction, the second drew vias that Magic reported too small. Cause: IIP3 is
   set by the gm devices (R31), which these slips barely reach. Fix: the planted fault starves
   the quad through the replica's bleed device (MBLEEDR 0.15 um): -18.3 dBm at ss_cold.
+
+## I/Q pair (lo_quad, pepdbl_iq)
+
+The lo_quad entries come from hand runs of the pair with the LO running and the RF off (gate
+amplitudes at the LO fundamental, a side), small-signal runs of lo_quad with its quad loads,
+and `signoff sim signoff/iq.toml iq` over the five corners and three band points; the core
+entries from hand runs of the pair's cores with ideal 45 deg drives on their gates.
+
+- **Input pair, two current-mode stages a path.** A differential input stage (1.6 to 2.4 mA)
+  ahead of the polyphase, and a pre-amplifier and a driver a path: 0.06 to 0.11 V at the
+  gates at tt against about 0.35 V, at 13 to 14 mA for lo_quad. The network and interpolator
+  lose 15 to 18 dB, the limited input pair gives only 0.13 to 0.26 V a side into the network,
+  and each stage's gain was 1.5 to 2.4 into the next stage's input capacitance. Fix: no input
+  stage, three stages and followers a path.
+- **Interpolator on the pre-amplifier outputs.** With two pre-amplifiers on the polyphase
+  outputs (P0 - P2 and P1 - P3) and the 29:12 interpolator after them, the two pre-amplifier
+  outputs came out 79.5 deg apart and 1.7 dB unequal: an interpolator between two quadrature
+  signals loads them with conjugate admittances. Fix: the interpolator is a ring of eight
+  nodes on the polyphase outputs, four of them loaded by dummies.
+- **Input pair behind a capacitive divider.** Dividing LOP and LON by three kept the input
+  pair nearer linear, but its output fell to 0.03 to 0.06 V a side and the third harmonic at
+  the network input still read 1.0 to 3.6 %. Fix: the network is driven by lo_split through
+  1 pF; its own third harmonic is 0.4 to 0.9 %.
+- **Limiting drive.** A square drive through 30 to 60 ps edges at 0.45 V cost 9 to 12 dB of
+  conversion gain against a sine of the same amplitude, and a tanh-compressed sine with 12 %
+  third harmonic 1.2 dB (cores with ideal drives). The steering device conducts only near the
+  crossings. Fix: linear stages; the last one reaches its swing limit only at tt and cold.
+- **Core coupling at 0.45 V gates.** With exact bench phases the cores' IF phases were 88.2
+  deg apart at tt, 3.5 GHz (IRR about 36 dB). Each core's 2xLO ripple at DP and DN reaches the
+  shared RF gates as common mode, the other core's gm pair mixes it with the RF into a
+  baseband current, and the switching function's DC term passes that to its IF. Stiff RF
+  sources remove it (0.06 deg); a 10 kOhm per-core VGQ feed, larger VGQ decoupling, split
+  VBLD feeds and 50 ohm series resistors at each core's gates did not (1.36 to 1.77 deg). A
+  smaller gate amplitude or a larger VREF - VGQ lowers it with the duty's DC term (0.66 deg at
+  0.35 V). Not fixed in the cores; the nominal phase rows of signoff/iq.toml carry it with
+  lo_quad's own error.
+- **Gate dummies against a real first stage.** With MOS-gate dummies on the four unused ring
+  nodes, the I/Q angle moved 0.5 deg at the LO for each 4 um of dummy width, and no width
+  matched at every band point: the real input has a Miller term and a conductance that a gate
+  does not. Dummies of 16 um leave -0.9 to +1.2 deg at the IF over the corners. A copy of the
+  first stage on those nodes (3.6 mA more) leaves 0.1 deg in a small-signal run; it was not
+  taken, for current.
+- **Ring units 2 um wide.** Q came out 0.3 to 0.4 dB above I at every corner (iq_gain 0.20 to
+  0.27 dB at 5.8 GHz, IRR 36 to 37 dB there). The far branch's eight units carry body
+  capacitance that the single near unit does not, so the far weight lags. Fix: units 1 um wide
+  and a near branch of four units ((u + u) // (u + u)); Q over I within 0.1 dB.
+- **Stage C of 1.2 kOhm.** The optimiser's small-signal gain put stage C at 0.2 V output
+  common mode with its pair in triode. Fix: 630 ohm at 2.05 mA; its swing then sets the gate
+  amplitude at tt (0.35 V, 12 % third harmonic at 1.14 GHz).
+- **Followers at 1.6 mA (first of three attempts at the hot corners' gain).** No change at the
+  gates (0.26 to 0.18 V at ss_hot): stage C, not the followers, limits.
+- **Stage C of 300 ohm at 2.4 mA (second attempt).** Gates fell to 0.18 to 0.13 V at ss_hot and
+  0.27 to 0.21 V at tt: more swing room, less gain.
+- **Constant-gm tails (third attempt).** Tails from a beta multiplier with a 2 kOhm rppd raised
+  the gates at ss_hot by 0.5 dB only; the stages' gain at 85 C still fell 5 dB against tt.
+  Not kept. At 85 C the pair's CG at 3.5 GHz stays 0.05 to 0.7 dB (cg_i_3g5, cg_q_3g5) and
+  below 0 dB at 5.8 GHz; listed in signoff/pending.
+- **Supply current.** 17.0 mA at tt (pair transient) against 15 mA: the three stages and
+  followers take 13.6 mA of lo_quad's 14 mA. The three attempts above trade current for the
+  hot corners' gain; none lowers it. Listed in signoff/pending.
+- **Load resistors 1 um wide (mismatch).** The worst of 16 samples at 5.8 GHz read 26.7 dB
+  (tt) and 26.7 dB (ss_cold) against 30 dB, with phase errors to 4.4 deg and gain to 0.65 dB.
+  Loads of 4 um (second attempt) read 26.3 dB. Listed in signoff/pending with the trimmed
+  figures of make iq_trim.
+- **Followers' gates at VDD (supply tone).** psrr_ifi 18.5 dB and psrr_ifq 23.2 dB on the worst
+  of 16 samples at ss_hot (signoff run iq). Stage C's loads and the followers' bias resistors
+  both carry VDD's ripple to the followers' gates, so the gates' amplitude follows the tone.
+  Second attempt: the bias resistors at 2 kOhm to VSF, VDD filtered by 2 kOhm and 15 pF: 25.2
+  and 24.4 dB. Third attempt, on the worst sample: the trim's loads on VSF too, or 45 pF on
+  VSF: 25.6 and 25.9 dB. Listed in signoff/pending.
