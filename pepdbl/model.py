@@ -358,17 +358,23 @@ def setting(value, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pepdbl.model",
                                      description="The model bench at one corner: block runs, the model's runs, one transistor run.")
+    command_arguments(parser)
+    args = parser.parse_args(argv)
+    return report("model", lambda: measure(*command_paths(args)))
+
+
+def command_arguments(parser):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default: $SIGNOFF_HEADER")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default: $SIGNOFF_NETLIST")
-    args = parser.parse_args(argv)
 
-    def compute():
-        if not args.dir:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        return measure(Path(args.dir).resolve(), setting(args.header, "header").resolve(),
-                       setting(args.netlist, "netlist").resolve())
-    return report("model", compute)
+
+def command_paths(args):
+    # a command bench's run folder, header and netlist
+    if not args.dir:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    return (Path(args.dir).resolve(), setting(args.header, "header").resolve(),
+            setting(args.netlist, "netlist").resolve())
 
 
 if __name__ == "__main__":

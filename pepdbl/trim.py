@@ -3,10 +3,9 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 from pepdbl.measure import F_IF, IQ_COLUMNS, MeasureError, iq_figures, number_setting, report
-from pepdbl.model import BENCHES, ROOT, Bench, params, setting
+from pepdbl.model import BENCHES, ROOT, Bench, command_arguments, command_paths, params
 
 # fixed number of runs: mid-range, one step for the slope, then two secant steps
 STEP = 0.15
@@ -58,18 +57,13 @@ def search(bench, frf, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pepdbl.trim",
                                      description="Search VIQ for one sample at one corner; print trimmed and untrimmed figures.")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="default: $SIGNOFF_HEADER")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="default: $SIGNOFF_NETLIST")
+    command_arguments(parser)
     parser.add_argument("--frf", default=os.environ.get("SIGNOFF_FRF", "5.8e9"), help="RF frequency in Hz")
     parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply in V (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
 
     def compute():
-        if not args.dir:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        bench = Bench(Path(args.dir).resolve(), setting(args.header, "header").resolve(),
-                      setting(args.netlist, "netlist").resolve())
+        bench = Bench(*command_paths(args))
         return search(bench, number_setting(args.frf, "RF frequency"), number_setting(args.vdd, "supply"))
     return report("trim", compute)
 

@@ -128,7 +128,7 @@ each net's extracted capacitance.
 On a machine with the tools below, two commands do everything, each building what it needs
 from source first (netlists, layout, extraction):
 
-    make typical    # the mixer at the typical corner on the extracted core: gain at 2.3, 3.5 and 5.8 GHz, the measurement floors, supply current, and the model's IIP3 and agreement (about 2 min once built)
+    make typical    # the mixer at the typical corner on the extracted core: gain at 2.3, 3.5 and 5.8 GHz, the measurement floors, supply current, and the model's IIP3 and agreement; then the I/Q pair at tt: each path's CG, the I/Q phase error and the image rejection at the three band points (about 4 min once built)
     make test       # the measurement code's tests (CI runs this too)
 
 `make two_tone` runs the two-tone transistor sweep at tt and ss_cold and the model bench at
@@ -184,7 +184,7 @@ claims to resolve what the method can't.
 | leak | LO only, RF terminated; sym 0 or 1 | iso_lo_rf_db, iso_2lo_rf_db | iso_lo_rf, iso_2lo_rf, floor_lo_rf, floor_2lo_rf | 20 to 31 s |
 | supply | LO at 1.74 GHz, 10 mV at 30 MHz on VDD; sym 0 or 1 | psrr_if_db | psrr_if, floor_psrr_if | 16 to 25 s |
 | current | LO running, transient | idd_ma (VDD pin plus IREF) | idd | 16 to 18 s |
-| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate | nf_ssb (stretch) | 16 to 17 s |
+| noise | conv's transient, then .noise at 8 frozen LO phases | nf_ssb_db, an estimate, and each block's share of its output noise (nf_part_gm_pct, nf_part_load_pct, nf_part_quad_pct, nf_part_term_pct, nf_part_source_pct, nf_part_bench_pct, nf_part_splitter_pct, nf_part_bias_pct) | nf_ssb (stretch) | 16 to 17 s |
 | stab | .ac, the splitter's loop broken at its 0 V probe (Tian's two injections), with the LO source, the quad and the rest of the mixer around it | pm_deg, crossover, loop gain at 1.14 and 2.89 GHz; gm_db where the phase reaches -180 deg (at no corner up to 100 GHz, which the bench notes) | split_pm | 0.3 to 0.5 s |
 | review_lo | LO only | LO peaks, VREF - VGQ and its ratio to the gate peak, balance, phase, harmonics | design review R1, R6 (make review, make crossings) | 16 to 32 s |
 | review_headroom | RF tone at 3.5 GHz, schematic | saturation margin of each core device | design review R4 (make review) | 16 to 19 s |
@@ -206,13 +206,13 @@ the conversion gain that the same deck measures.
 
 | Path | Contents |
 |---|---|
-| `cells/` | the five leaf cells, xschem schematics and symbols |
-| `spice/` | `pepdbl.spice` (the top), `pepdbl_core.spice` (rf_gm, quad, if_load) |
+| `cells/` | the leaf cells, xschem schematics and symbols: the mixer's five, and the pair's `lo_quad` and `iq_gm` |
+| `spice/` | `pepdbl.spice` (the top), `pepdbl_core.spice` (rf_gm, quad, if_load), `pepdbl_iq.spice` (the I/Q pair and its two cores) |
 | `layout/` | `pepdbl_core.tcl` (the drawn core, Magic), `extblock.py`, `extract.tcl` and `subckt.py` (the merged extraction), `render.py` (the PNG) |
 | `benches/` | ngspice decks; `sources.spice` (the sources and the next stage), `surroundings.spice` (the mixer in them), `second_tone.spice`, `driven_core.spice` (the model's block runs) |
 | `model/` | `pepdbl_mixer.va`, the Verilog-A model (compiled by `make model` with OpenVAF into build/model/) |
-| `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures), `model.py` (the model bench), `twotone.py` (two-tone reading and `make two_tone`'s record), `datasheet.py` (ports and ifbw figures), `tables.py`, `plots.py` and `sheet.py` (the datasheet's tables, plots and generated sections) |
+| `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures), `model.py` (the model bench), `twotone.py` (two-tone reading and `make two_tone`'s record), `datasheet.py` (ports and ifbw figures), `trim.py` (the pair's VIQ search), `tables.py`, `plots.py` and `sheet.py` (the datasheet's tables, plots and generated sections) |
 | `tests/` | pytest tests of the measurement code; own inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `signoff/` | `pepdbl.toml`, `core.toml`, the locked `*.limits.toml`, and `pending` |
-| `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings` (not a sign-off configuration) |
-| `doc/` | `datasheet.md` and its tables and plots in `datasheet/`, `two-tone.md`, `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md` |
+| `signoff/` | `pepdbl.toml`, `core.toml`, the locked `*.limits.toml`, `iq.toml` (the I/Q pair, the plan's targets), and `pending` |
+| `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings`, and `iq_reltol.toml`, the pair at reltol 1e-5 for `make iq_checks` (neither a sign-off configuration) |
+| `doc/` | `datasheet.md` and its tables and plots in `datasheet/`, `two-tone.md`, `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md`, and the I/Q pair's records `iq-trim.md`, `review-iq-runs.md` and `iq-checks.md` |
