@@ -201,19 +201,20 @@ iq_trim: deps all
 	{ echo "# I/Q trim runs"; echo; \
 	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed)."; echo; \
 	  echo '```'; \
-	  signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) | grep -E '^(iq|row) '; \
-	  signoff sim signoff/iq.toml iq_trim --corner $(TRIM_CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) | grep '^iq_trim '; \
+	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep -E '^(iq|row) '; \
+	  { signoff sim signoff/iq.toml iq_trim --corner $(TRIM_CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep '^iq_trim '; \
 	  echo '```'; } > build/iq-trim.md
 	mv build/iq-trim.md doc/iq-trim.md
 
 # the image tone at 2xLO - 20 MHz against the one-run figure at tt, and one iq case at
-# reltol 1e-5 (sweeps/iq_reltol.toml), recorded in doc/iq-checks.md
+# reltol 1e-5 (sweeps/iq_reltol.toml), recorded in doc/iq-checks.md. signoff sim ends 1 where a
+# row misses, which these records keep; a run without figures leaves grep nothing, which fails
 iq_checks: deps all
 	{ echo "# I/Q method checks"; echo; \
 	  echo "Written by \`make iq_checks\`; schematic, tt. The first line is the wanted tone at 3.5 GHz with the LO at 1.74 GHz, the second the image tone at 3.46 GHz with the same LO, whose irr_db is its own bin over the wanted bin; the third repeats the first at reltol 1e-5."; echo; \
 	  echo '```'; \
-	  signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.5e9 --at flo=1.74e9 $(JOBS) | grep '^iq '; \
-	  signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.46e9 --at flo=1.74e9 $(JOBS) | grep '^iq '; \
-	  signoff sim sweeps/iq_reltol.toml iq --corner tt --samples 0 --at frf=3.5e9 --out build/iq_reltol $(JOBS) | grep '^iq '; \
+	  { signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.5e9 --at flo=1.74e9 $(JOBS) || true; } | grep '^iq '; \
+	  { signoff sim signoff/iq.toml iq --corner tt --samples 0 --at frf=3.46e9 --at flo=1.74e9 $(JOBS) || true; } | grep '^iq '; \
+	  { signoff sim sweeps/iq_reltol.toml iq --corner tt --samples 0 --at frf=3.5e9 --out build/iq_reltol $(JOBS) || true; } | grep '^iq '; \
 	  echo '```'; } > build/iq-checks.md
 	mv build/iq-checks.md doc/iq-checks.md

@@ -314,6 +314,8 @@ entries from hand runs of the pair's cores with ideal 45 deg drives on their gat
 - **Followers' gates at VDD (supply tone).** psrr_ifi 18.5 dB and psrr_ifq 23.2 dB on the worst
   of 16 samples at ss_hot (signoff run iq). Stage C's loads and the followers' bias resistors
   both carry VDD's ripple to the followers' gates, so the gates' amplitude follows the tone.
-  Second attempt: the bias resistors at 2 kOhm to VSF, VDD filtered by 2 kOhm and 15 pF: 25.2
-  and 24.4 dB. Third attempt, on the worst sample: the trim's loads on VSF too, or 45 pF on
-  VSF: 25.6 and 25.9 dB. Listed in signoff/pending.
+  Second attempt: the bias resistors to VSF, VDD filtered by 2 kOhm and 15 pF: 24.1 and 23.5 dB
+  at 20 kOhm (kept), 25.2 and 24.4 dB at 2 kOhm, where the bias resistors load stage C through
+  the coupling cap and CG at 3.5 GHz, tt fell from 4.51 to 3.09 dB. Third attempt, on the worst
+  sample of the 2 kOhm case: the trim's loads on VSF too, or 45 pF on VSF: 25.6 and 25.9 dB.
+  Listed in signoff/pending.
