@@ -430,9 +430,10 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - high
      - gain after the network; the amplitude chain stated in the cell
      - ``review_iq`` gate_peak_v and gate_margin_v at every corner and band point
-     - open: the chain gives 0.26 to 0.35 V at tt and 0.19 to 0.26 V at ss_hot
-       (``cells/lo_quad.sch`` notes); the peak misses VREF - VGQ + 0.1 V at 2.89 GHz at tt and
-       at every band point at 85 C; see R36 and R48
+     - open: the gate fundamental is 0.35, 0.33 and 0.26 V at tt and 0.26, 0.24 and 0.18 V at
+       ss_hot at 1.14, 1.74 and 2.89 GHz (make review_iq); the peak clears VREF - VGQ + 0.1 V by
+       30 and 15 mV at tt at the two lower points and misses it by 38 mV at tt, 2.89 GHz and by
+       28 to 95 mV at 85 C; see R36 and R48
    * - R23
      - buffer delay mismatch about 1.1 ps sigma
      - four copies of the splitter's stage: 2.2 to 2.5 deg sigma at the IF
@@ -440,8 +441,9 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - buffers whose delay is set by rppd and capacitance; VIQ trims Q against I
      - ``review_iq`` buffer_delay_ps on 16 samples at ss_hot and ff_hot (make review_iq);
        irr_mismatch and iq_gain_mismatch (signoff run iq); make iq_trim
-     - open: the worst of 16 samples reads about 26.5 dB untrimmed at 5.8 GHz against 30 dB;
-       trimmed figures in ``doc/iq-trim.md``
+     - open: the worst of 16 samples reads 27.5 dB (tt) and 27.8 dB (ss_hot) untrimmed at
+       5.8 GHz against 30 dB (signoff run iq); the other corners and the trimmed figures in
+       ``doc/iq-trim.md``
    * - R24
      - the splitter's imbalance moves I against Q at second order
      - ss_hot, 2.89 GHz: 9 % common mode; single-ended stages carry 14 to 21 % to the gates
@@ -449,8 +451,10 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - differential stages that reject common mode
      - ``review_iq`` gate_cm_pct; ``review_iq`` against ``review_iq_exact`` (exact antiphase
        splitter outputs) on the same 16 samples (make review_iq)
-     - closed on the nominal: gate common mode 0.22 to 0.43 % of the differential at tt; the
-       sample comparison is in ``doc/review-iq-runs.md``
+     - closed: gate common mode at most 1.9 % of the differential over the corners, band
+       points and samples (make review_iq); on 16 samples at ss_hot and ff_hot, 2.89 GHz, the gates' I/Q
+       error spreads 0.52 and 0.66 deg sigma (at 2xLO) with the splitter and 0.69 and 0.77 deg
+       with exact antiphase bench sources in its place (``doc/review-iq-runs.md``)
    * - R25
      - a symmetric copy cannot read the IRR method's floor
      - the copy keeps the network's systematic error
@@ -459,7 +463,9 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
        IRR; one case at reltol 1e-5
      - floor_irr (signoff run iq); ``tests/test_iq.py``; make iq_checks
      - closed: 61.1 dB with stiff RF sources; at 50 ohm the same deck reads 34.3 dB, which is
-       the cores' coupling of R58, not the method
+       the cores' coupling of R58, not the method. make iq_checks (tt, 3.5 GHz): the image tone
+       reads 52.4 dB against the one-run 51.9 dB; at reltol 1e-5 the one-run figure is 54.1 dB
+       and the phase 0.23 deg from the 1e-4 run's, so solver error sits well under 40 dB
    * - R26
      - shared VREF and VGQ couple the cores' switching instants
      - about 3 deg at the IF at every corner
@@ -476,7 +482,9 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
        isolation and supply tone at ss_hot, S11 at 5.8 GHz, the floor; trims and the full sweep
        in make iq_trim
      - the wall time that .ci/run prints (README)
-     - closed: one iq run takes 50 to 60 s on one thread; see the README for the CI time
+     - closed with one change: one iq run takes 57 to 100 s with eight at a time; the
+       mismatch rows run in CI at tt and ss_hot, the other corners in make iq_trim, and CI took
+       1873 s on a clean clone (README)
 
 .. list-table:: Review of the changed lo_quad plan (input pair, two-stage buffers)
    :header-rows: 1
@@ -533,28 +541,29 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - high
      - keep the port's capacitance under 366 fF a side
      - s11 (signoff run iq)
-     - see the s11 row in signoff/pending or the README
+     - closed: s11 -11.2 dB at ff_cold, 5.8 GHz, the worst corner (signoff run iq)
    * - R42
      - the I/Q budget does not add up to the IRR rows
      - 1 deg and 0.2 dB give 36.8 dB; 0.3 ps a buffer gives 29.6 dB on the worst sample
      - medium
      - 0.5 deg and 0.1 dB nominal; 0.15 ps a buffer
      - irr rows (signoff run iq)
-     - open: the targets stay the plan's; irr rows judge the combination
+     - open: the targets stay the plan's; the nominal irr rows meet (40.7 dB worst, ss_hot,
+       5.8 GHz), the mismatch row does not (R23)
    * - R43
      - the current budget was over 15 mA before any added gain
      - 3.24 + 1.48 + 10.3 mA
      - medium
      - rebudget from the measured 3.24 mA
      - idd (signoff run iq)
-     - open: 17 mA at tt (R55)
+     - open: 17.0 mA at tt (signoff run iq; R55)
    * - R44
      - the CI time does not fit
      - 150 pair runs at 24 to 60 s
      - medium
      - as R27
      - .ci/run's wall time (README)
-     - see R27
+     - as R27
    * - R45
      - the 29:12 ratio leaves 0.08 deg at 2xLO, not 0.04
      - arithmetic
@@ -646,14 +655,14 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - medium
      - budget lo_quad before sizing
      - idd (signoff run iq)
-     - open: 17 mA at tt
+     - open: 17.0 mA at tt (signoff run iq)
    * - R56
      - little S11 margin with two gm pairs
      - ff_cold, 5.8 GHz: -10.4 dB; -9.8 dB with 30 fF more routing
      - low
      - RF routing under 15 fF a side
      - s11 (signoff run iq); iq_gm carries 15 fF a side
-     - see the s11 row
+     - closed: -11.2 dB at ff_cold, 5.8 GHz, with 15 fF of RF route a side (signoff run iq)
    * - R57
      - a VREF tap breaks the overdrive rule and moves the single mixer's bias
      - 40 mV more needs 0.385 to 0.405 V at the gates

@@ -37,8 +37,8 @@ the linearity row. The datasheet is `doc/datasheet.md`.
 ## Results
 
 Every figure of the first table comes from `signoff run signoff/pepdbl.toml` (the run that
-`.ci/run` makes; on 2026-12-23 it took about 12 min 20 s on 8 cores, 8 min 36 s of it the rows
-and 3 min 43 s the planted faults), with the drawn and extracted core (`make extract`,
+`.ci/run` makes; in the CI run of 2026-12-23 on a clean clone it took 14 min 39 s on 8 cores,
+10 min 6 s of it the rows and 4 min 33 s the planted faults), with the drawn and extracted core (`make extract`,
 capacitance only) and lo_split and bias from their schematics. signoff's own table marks
 these rows "met on the schematic"; lo_split and bias have no layout, and each run folder's
 cells.spice holds the extracted core. Rows with mismatch take the worst of 16 fixed-seed
@@ -138,13 +138,17 @@ datasheet's sweeps into `doc/datasheet/`; `make plots` draws the datasheet's cur
 tables and `make datasheet` writes its generated sections. `make review` runs the design-review benches and writes `doc/review-runs.md`; `make
 crossings` runs each block's shortest bench at the range crossings that the locked corners
 leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossings.md`).
+`make review_iq`, `make iq_trim` and `make iq_checks` are the I/Q pair's records (below).
 `.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
 from source, runs the tests and then `signoff run` on every configuration in `signoff/`
-(`pepdbl.toml`, the whole mixer; `core.toml`, the drawn core), and prints `signoff/pending`.
-On 8 cores its two sign-off runs take about 12 min 20 s (pepdbl.toml: 8 min 36 s of rows, the
-model bench's 2 min a corner among them, and 3 min 43 s of planted faults) and about 30 s
-(core.toml), and the build and tests under a minute: the whole CI took 786 s on a clean clone
-with an empty HOME (2026-12-23), against the 30 minutes it aims at.
+(`core.toml`, the drawn core; `iq.toml`, the I/Q pair; `pepdbl.toml`, the whole mixer), and
+prints `signoff/pending`. In its run of 2026-12-23 on a clean clone with an empty HOME the three
+sign-off runs took about 40 s (core.toml), 15 min 21 s (iq.toml: 14 min 5 s of rows, 1 min 16 s
+of the planted fault) and 14 min 39 s (pepdbl.toml), and the whole CI 1873 s (31 min 13 s)
+against the 30 minutes it aims at. One row pair moved out of R27's placement to keep it
+there: the pair's mismatch rows (irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot
+only, and `make iq_trim` runs them at all five corners, because a pair run takes 57 to 100 s
+when eight share the machine and 48 more would add about 10 minutes.
 
 The project needs ngspice 45, OpenVAF, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and

@@ -309,8 +309,11 @@ entries from hand runs of the pair's cores with ideal 45 deg drives on their gat
   hot corners' gain; none lowers it. Listed in signoff/pending.
 - **Load resistors 1 um wide (mismatch).** The worst of 16 samples at 5.8 GHz read 26.7 dB
   (tt) and 26.7 dB (ss_cold) against 30 dB, with phase errors to 4.4 deg and gain to 0.65 dB.
-  Loads of 4 um (second attempt) read 26.3 dB. Listed in signoff/pending with the trimmed
-  figures of make iq_trim.
+  Loads of 4 um (second attempt) read 26.3 dB at ss_cold. With the followers' filtered bias
+  (third version, not aimed at mismatch) the signoff run reads 27.5 dB at tt and 27.8 dB at
+  ss_hot. The I buffer's delay spread is 0.26 ps sigma at ss_hot and 0.35 ps at ff_hot, 2.89 GHz (make review_iq), so the rest comes
+  from elsewhere, most likely the cores' gm and quad devices, which no attempt has changed.
+  Listed in signoff/pending with the trimmed figures of make iq_trim.
 - **Followers' gates at VDD (supply tone).** psrr_ifi 18.5 dB and psrr_ifq 23.2 dB on the worst
   of 16 samples at ss_hot (signoff run iq). Stage C's loads and the followers' bias resistors
   both carry VDD's ripple to the followers' gates, so the gates' amplitude follows the tone.
