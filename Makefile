@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # a python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists model deps typical test review review_iq crossings two_tone iq_trim iq_checks layout extract lvs-netlist layout-png clean \
+.PHONY: all netlists model deps typical test review review_iq crossings two_tone iq_trim iq_checks iq_mismatch layout extract lvs-netlist layout-png clean \
 	datasheet-runs datasheet-values datasheet-sweeps plots datasheet
 
 all: netlists model layout extract
@@ -199,7 +199,7 @@ review_iq: deps all
 TRIM_CORNERS ?= $(CORNERS)
 iq_trim: deps all
 	{ echo "# I/Q trim runs"; echo; \
-	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed)."; echo; \
+	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed). iq_trim's deck places the pair on the sources directly, not through surroundings.spice, and its samples are other draws than iq's of the same number (their untrimmed figures differ), so only the ranges compare."; echo; \
 	  echo '```'; \
 	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep -E '^(iq|row) '; \
 	  { signoff sim signoff/iq.toml iq_trim --corner $(TRIM_CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep '^iq_trim '; \
@@ -218,3 +218,21 @@ iq_checks: deps all
 	  { signoff sim sweeps/iq_reltol.toml iq --corner tt --samples 0 --at frf=3.5e9 --out build/iq_reltol $(JOBS) || true; } | grep '^iq '; \
 	  echo '```'; } > build/iq-checks.md
 	mv build/iq-checks.md doc/iq-checks.md
+
+# where the pair's mismatch comes from: the iq bench's 16 samples at tt, 5.8 GHz, on copies of
+# the schematic netlists with the kit's mm_ok=0 on every device of the cells named "off", so
+# only the rest vary; recorded in doc/iq-mismatch.md
+MM_SETS := lo_chain:iq_gm,quad,if_load,bias cores:lo_split,lo_quad,bias gm:lo_split,lo_quad,quad,if_load,bias
+iq_mismatch: deps all
+	{ echo "# Where the I/Q pair's mismatch comes from"; echo; \
+	  echo "Written by \`make iq_mismatch\`; schematic, tt, 5.8 GHz, 16 fixed-seed samples. Each run holds the kit's mismatch at zero (mm_ok=0 on every MOS, rppd, rsil and cmim) in the cells named off, so only the others vary; the samples' draws differ between runs, so only the ranges compare."; echo; \
+	  echo '```'; \
+	  for set in $(MM_SETS); do name=$${set%%:*}; off=$${set#*:}; \
+	    rm -rf build/iq_mm; cp -r build/cells build/iq_mm; \
+	    for c in $$(echo $$off | tr , ' '); do \
+	      sed -i -E '/^X.*(sg13_lv_[np]mos|rppd|rsil|cap_cmim)/ s/$$/ mm_ok=0/' build/iq_mm/$$c.spice; done; \
+	    echo "$$name: mismatch off in $$off"; \
+	    { signoff sim sweeps/iq_mm.toml iq --corner tt --at frf=5.8e9 --samples 16 --out build/iq_mm_$$name $(JOBS) || true; } \
+	      | grep '^iq ' || exit 1; done; \
+	  echo '```'; } > build/iq-mismatch.md
+	mv build/iq-mismatch.md doc/iq-mismatch.md

@@ -138,7 +138,7 @@ datasheet's sweeps into `doc/datasheet/`; `make plots` draws the datasheet's cur
 tables and `make datasheet` writes its generated sections. `make review` runs the design-review benches and writes `doc/review-runs.md`; `make
 crossings` runs each block's shortest bench at the range crossings that the locked corners
 leave out and writes `doc/range-crossings-runs.md` (summary in `doc/range-crossings.md`).
-`make review_iq`, `make iq_trim` and `make iq_checks` are the I/Q pair's records (below).
+`make review_iq`, `make iq_trim`, `make iq_checks` and `make iq_mismatch` are the I/Q pair's records (below).
 `.ci/run` is the whole CI: it installs what it needs, builds netlists, layout and extraction
 from source, runs the tests and then `signoff run` on every configuration in `signoff/`
 (`core.toml`, the drawn core; `iq.toml`, the I/Q pair; `pepdbl.toml`, the whole mixer), and
@@ -218,5 +218,5 @@ the conversion gain that the same deck measures.
 | `pepdbl/` | `measure.py` (bench figures), `review.py` (design-review figures), `model.py` (the model bench), `twotone.py` (two-tone reading and `make two_tone`'s record), `datasheet.py` (ports and ifbw figures), `trim.py` (the pair's VIQ search), `tables.py`, `plots.py` and `sheet.py` (the datasheet's tables, plots and generated sections) |
 | `tests/` | pytest tests of the measurement code; own inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | `pepdbl.toml`, `core.toml`, the locked `*.limits.toml`, `iq.toml` (the I/Q pair, the plan's targets), and `pending` |
-| `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings`, and `iq_reltol.toml`, the pair at reltol 1e-5 for `make iq_checks` (neither a sign-off configuration) |
-| `doc/` | `datasheet.md` and its tables and plots in `datasheet/`, `two-tone.md`, `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md`, and the I/Q pair's records `iq-trim.md`, `review-iq-runs.md` and `iq-checks.md` |
+| `sweeps/` | `crossings.toml`, the range-crossing corners for `make crossings`, `iq_reltol.toml`, the pair at reltol 1e-5 for `make iq_checks`, and `iq_mm.toml`, the pair with some cells' mismatch held at zero for `make iq_mismatch` (none a sign-off configuration) |
+| `doc/` | `datasheet.md` and its tables and plots in `datasheet/`, `two-tone.md`, `design_review.rst` (design-review table), `failures.md`, `layout.md`, `review-runs.md`, `range-crossings.md`, and the I/Q pair's records `iq-trim.md`, `review-iq-runs.md`, `iq-checks.md` and `iq-mismatch.md` |
