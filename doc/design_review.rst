@@ -440,10 +440,13 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - high
      - buffers whose delay is set by rppd and capacitance; VIQ trims Q against I
      - ``review_iq`` buffer_delay_ps on 16 samples at ss_hot and ff_hot (make review_iq);
-       irr_mismatch and iq_gain_mismatch (signoff run iq); make iq_trim
-     - open: the worst of 16 samples reads 27.5 dB (tt) and 27.8 dB (ss_hot) untrimmed at
-       5.8 GHz against 30 dB (signoff run iq); the other corners and the trimmed figures in
-       ``doc/iq-trim.md``
+       irr_mismatch and iq_gain_mismatch (signoff run iq); make iq_trim; make iq_mismatch
+     - open: the buffers' delay spread is 0.26 to 0.35 ps sigma (make review_iq), but the
+       worst of 16 samples reads 26.4 dB at ss_cold and 27.0 to 28.3 dB at the other corners
+       untrimmed at 5.8 GHz against 30 dB (make iq_trim; tt and ss_hot in signoff run iq), held
+       there by a gain imbalance to -0.71 dB that the trim does not correct; make iq_mismatch
+       traces the gain spread to iq_gm's transconductors, not the buffers
+       (``doc/iq-mismatch.md``, ``doc/failures.md``)
    * - R24
      - the splitter's imbalance moves I against Q at second order
      - ss_hot, 2.89 GHz: 9 % common mode; single-ended stages carry 14 to 21 % to the gates

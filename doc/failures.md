@@ -310,10 +310,25 @@ entries from hand runs of the pair's cores with ideal 45 deg drives on their gat
 - **Load resistors 1 um wide (mismatch).** The worst of 16 samples at 5.8 GHz read 26.7 dB
   (tt) and 26.7 dB (ss_cold) against 30 dB, with phase errors to 4.4 deg and gain to 0.65 dB.
   Loads of 4 um (second attempt) read 26.3 dB at ss_cold. With the followers' filtered bias
-  (third version, not aimed at mismatch) the signoff run reads 27.5 dB at tt and 27.8 dB at
-  ss_hot. The I buffer's delay spread is 0.26 ps sigma at ss_hot and 0.35 ps at ff_hot, 2.89 GHz (make review_iq), so the rest comes
-  from elsewhere, most likely the cores' gm and quad devices, which no attempt has changed.
-  Listed in signoff/pending with the trimmed figures of make iq_trim.
+  (third version, not aimed at mismatch) make iq_trim's sweep reads 26.4 dB at ss_cold and
+  27.0 to 28.3 dB at the other corners, sample 12 the worst everywhere, with the gain imbalance
+  at -0.71 dB (ss_cold): that gain alone holds the image rejection under 28 dB, and the VIQ
+  trim corrects phase only (`doc/iq-trim.md`).
+- **Where the mismatch comes from.** `make iq_mismatch` (`doc/iq-mismatch.md`; tt, 5.8 GHz,
+  16 samples a run) holds the kit's mismatch at zero cell by cell. With only lo_split and
+  lo_quad varying the worst sample reads 33.1 dB, the gain spreading 0.06 dB sigma; with only
+  the cores (iq_gm, quads, loads) 25.9 dB and 0.20 dB sigma; with only iq_gm 28.9 dB and
+  0.19 dB sigma, and the phase 1.85 deg sigma against 1.91 deg with all of the cores. The gain
+  imbalance comes from iq_gm's transconductors, most likely through the current offset that
+  each 80u/0.13u pair passes to its quad (1.2 mV sigma of threshold at 9 mS, and 2 nm of
+  length on 0.13 um), but the device split inside iq_gm was not run.
+- **Larger gm devices (fourth attempt at the mismatch rows, aimed at iq_gm).** 120u/0.2u for
+  80u/0.13u (about the same W/L, 2.3 times the area): the worst of 16 samples at tt, 5.8 GHz
+  read 30.2 dB and the gain 0.53 dB, but CG at 5.8 GHz fell from 1.20 to -1.65 dB and the
+  nominal image rejection from 47.0 to 38.6 dB, with 0.21 dB of nominal gain imbalance (a hand
+  run of `signoff sim signoff/iq.toml iq --corner tt --at frf=5.8e9 --samples 16` on a copy with
+  the change; S11 and the other corners not run). Not kept: it trades the nominal rows and the
+  CG rows for a row that it still misses. Listed in signoff/pending.
 - **Followers' gates at VDD (supply tone).** psrr_ifi 18.5 dB and psrr_ifq 23.2 dB on the worst
   of 16 samples at ss_hot (signoff run iq). Stage C's loads and the followers' bias resistors
   both carry VDD's ripple to the followers' gates, so the gates' amplitude follows the tone.
