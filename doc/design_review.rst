@@ -487,7 +487,8 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - the wall time that .ci/run prints (README)
      - closed with one change: one iq run takes 57 to 100 s with eight at a time; the
        mismatch rows run in CI at tt and ss_hot, the other corners in make iq_trim, and CI took
-       1873 s on a clean clone (README)
+       1873 s on a clean clone; a later run of the same decks took 3466 s, with the single
+       mixer's unchanged rows 1.7 times as long as before (README)
 
 .. list-table:: Review of the changed lo_quad plan (input pair, two-stage buffers)
    :header-rows: 1

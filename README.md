@@ -9,7 +9,9 @@ leakage to the antenna and the self-mixing DC offset that follows from it cancel
 The core (transconductor, quad and IF load) is drawn in Magic, and every row of the
 specification that runs on transistors runs on its extraction. A Verilog-A model
 (`model/pepdbl_mixer.va`), whose parameters come from block runs at each corner, carries
-the linearity row. The datasheet is `doc/datasheet.md`.
+the linearity row. The datasheet is `doc/datasheet.md`. Its I/Q pair, `pepdbl_iq` (two cores
+driven in quadrature by `lo_quad`), is built in transistors and simulated on its schematic; its
+results are in [The I/Q pair](#the-iq-pair-pepdbl_iq) below.
 
 ```
  VDD ---+--------------------------------------------+------------------------+
@@ -81,8 +83,8 @@ quad and moves the model (`tests/faults/bias_bleed_replica_width.patch`, caught 
 (`tests/faults/layout_steering_drain.patch`, caught by lvs).
 
 Both runs end SIGNOFF PASS. `signoff/pending` lists what is still missed: the stretch row
-nf_ssb, the specification's later step (the I/Q pair), and the design targets and
-design-review findings that are still open, each with its reason.
+nf_ssb, the I/Q pair's missed targets (below), and the design targets and design-review findings
+that are still open, each with its reason.
 
 Design targets beside the locked rows (`make review`, recorded in `doc/review-runs.md`, and
 `make crossings`, in `doc/range-crossings.md`; extracted core, splitter and bias schematic):
@@ -123,6 +125,111 @@ interdigitated with dummies, each quad branch's three devices share the array's 
 the cell is mirror-symmetric about the IFP/IFN axis. `doc/layout.md` gives the floorplan and
 each net's extracted capacitance.
 
+## The I/Q pair (pepdbl_iq)
+
+`pepdbl_iq` (`spice/pepdbl_iq.spice`) is the receiver's I/Q down-converter: two pepdbl cores on
+one RF port, their quads driven 45 deg apart at the LO, so that their 2xLO switching is 90 deg
+apart and the two IFs are in quadrature. lo_split is the single mixer's; `lo_quad` turns its
+LOP/LON into the two paths' gate drives; `iq_gm` holds one 100 ohm termination and both cores'
+transconductors (each rf_gm's pair with its bleed devices); each core's quad and if_load are
+the drawn core's cells, here from their schematics; one bias serves both, and each quad takes
+VREF and VGQ through its own 10 kOhm. The pair is built in transistors and simulated on the
+schematic with estimated wire loads; it has no layout yet. Its rows in `signoff/iq.toml` are
+the plan's targets (there are no locked limits for the pair), judged in the pair's own
+configuration.
+
+```
+                  +------------------------------- lo_quad --------------------------------+
+ LO -> lo_split --| LOP/LON -1 pF-> RC polyphase, three stages (poles 1.0, 1.8, 3.15 GHz)   |
+                  |  -> eight-node resistive ring: I at 22.5 deg, Q at 67.5 deg about the   |
+                  |     bisector (29:12), four nodes carrying gate dummies                  |
+                  |  -> a path each: stages A, B, C (current-mode, rppd loads), two source  |
+ VIQ (1 kOhm) --->|     followers; the trim pair's MOS capacitors at the followers' gates   |
+                  +-------GIP/GIN (0 deg at the LO)---------------GQP/GQN (45 deg)---------+
+                              |                                        |
+ RFP/RFN --+-- iq_gm: 2 x 50 ohm rsil to VBRF, two common-source NMOS pairs, bleed PMOS
+           |                  | DIP/DIN                                | DQP/DQN
+           |             quad (I) -- if_load --> IFIP/IFIN        quad (Q) -- if_load --> IFQP/IFQN
+ IREF -> bias: VBRF, VBLD, IBS; VREF and VGQ to each quad through 10 kOhm of rppd
+ IREF -> lo_quad's own mirrors: the stages' tails
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V, 0 |
+| RFP, RFN | in | 100 ohm differential, shared by both cores |
+| LO | in | single-ended LO at (frf - 20 MHz)/2, as the single mixer's |
+| IFIP, IFIN, IFQP, IFQN | out | the I and Q IFs, each into 20 kOhm // 2 pF differential |
+| IREF | in | 20 uA reference current |
+| VBAL | in | the splitter's balance bias, 0.9 V nominal |
+| VIQ | in | I/Q phase trim, 0 to VDD from a 1 kOhm DAC; VDD/2 is mid-range (untrimmed) |
+
+Every figure of the table below comes from `signoff run signoff/iq.toml` in the CI run of
+2026-12-24 on a clean clone (schematic, with estimated wire loads; lo_split, bias, quad and
+if_load from their schematics too, none extracted). Mismatch rows take the worst of 16 fixed-seed
+samples. The run ends SIGNOFF OPEN: nine rows miss, each listed in `signoff/pending` with the
+attempts made at it, and the planted fault is caught.
+
+| Row | Target | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| cg_i_3g5, cg_q_3g5: CG of each path, 3.5 GHz, every corner | >= 4.5 dB | 4.51, 4.54 dB | 0.06, 0.08 dB | ss_hot | missed (ff_hot 0.67 dB too) |
+| cg_i_edges, cg_q_edges: CG at 2.3 and 5.8 GHz, every corner | >= 1.5 dB | 1.20, 1.27 dB (5.8 GHz) | -3.59, -3.69 dB | ss_hot, 5.8 GHz | missed |
+| iq_phase_2g3, iq_phase_3g5, iq_phase_5g8: I/Q phase error | within 1 deg | -0.20, -0.20, +0.24 deg | -0.72, -0.90, +0.97 deg | ff_cold, ff_cold, ss_cold | met |
+| iq_gain_2g3, iq_gain_3g5, iq_gain_5g8: I/Q gain imbalance | within 0.2 dB | -0.01, +0.03, +0.07 dB | -0.093, +0.039, -0.094 dB | ff_hot, ff_cold, ss_hot | met |
+| irr_2g3, irr_3g5, irr_5g8: image rejection | >= 40 dB | 55.0, 51.9, 47.0 dB | 43.0, 41.7, 40.7 dB | ff_hot, ff_cold, ss_hot | met |
+| irr_mismatch: image rejection, 5.8 GHz, untrimmed, tt and ss_hot | >= 30 dB | 27.5 dB | 27.5 dB | tt, sample 12 | missed (ss_hot 27.8 dB) |
+| iq_gain_mismatch: gain imbalance, 5.8 GHz, tt and ss_hot | within 0.5 dB | -0.49 dB | -0.56 dB | ss_hot, sample 12 | missed |
+| s11: RF port match, 5.8 GHz, every corner | <= -10 dB | -12.9 dB | -11.2 dB | ff_cold | met |
+| iso_lo_rf: LO-to-RF isolation, 5.8 GHz, ss_hot, 16 samples | >= 45 dB | | 84.7 dB | sample 3 | met |
+| iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz, ss_hot, 16 samples | >= 40 dB | | 80.8 dB | sample 5 | met |
+| psrr_ifi, psrr_ifq: 30 MHz supply tone at each IF, ss_hot, 16 samples | >= 30 dB | | 24.1, 23.5 dB | samples 1 and 5 | missed |
+| idd: supply current, LO running | <= 15 mA | 17.0 mA | 17.0 mA | tt | missed |
+| floor_irr: floor of the image-rejection method, symmetric cores, stiff RF sources | >= 60 dB | 61.1 dB | 61.1 dB | tt | met |
+
+The isolation figures are from the schematic with estimated wire loads and no substrate, so
+they are upper bounds. At 85 C the buffers' gain falls about 5 dB and the quad gates sit at 0.19
+to 0.26 V (R22, R48 in the review), which sets the CG misses; lo_quad's three stages and two
+followers a path take 13.6 mA of the 17.0 mA.
+
+The mismatch rows at the other three corners and the VIQ trim come from `make iq_trim` (its run
+of 2026-12-24 with TRIM_CORNERS=tt,ss_cold, schematic, `doc/iq-trim.md`). Untrimmed, the worst
+of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot), 26.4 (ss_cold), 27.0 (ff_cold) and
+28.3 dB (ff_hot), sample 12 each time, its gain imbalance -0.49, -0.56, -0.71, -0.61 and -0.48 dB.
+The trim searches VIQ for the least I/Q phase error on 16 samples of its own deck, which are
+other draws than the iq bench's: the worst image rejection goes from 30.5 dB untrimmed to 34.0 dB
+trimmed at tt and from 28.2 to 29.5 dB at ss_cold, the phase within 0.24 deg once trimmed and the
+gain imbalance left at up to 0.35 and 0.58 dB. The trim ran at two corners for time (64 searches
+of four pair runs each took about 65 minutes, six at a time); ss_hot, ff_cold and ff_hot were not
+trimmed. `make iq_mismatch` (`doc/iq-mismatch.md`, tt, 5.8 GHz) holds the kit's mismatch at
+zero cell by cell: the gain spread is 0.19 dB sigma with only iq_gm varying, 0.20 dB with the
+two cores, and 0.06 dB with only lo_split and lo_quad: the gain imbalance that holds the
+mismatch rows comes from iq_gm's transconductors, not from the LO chain. Larger gm devices
+(120u/0.2u, a hand run at tt) lifted the worst sample to 30.2 dB but cost 2.9 dB of CG at 5.8 GHz
+and the nominal image rejection (38.6 dB), and were not kept (`doc/failures.md`).
+
+The pair's benches drive it through the single mixer's sources (`benches/sources.spice` with
+pair = 1: VIQ at VDD/2 through the trim DAC's 1 kOhm, and the next stage, 20 kOhm // 2 pF, on
+the Q IF as on the I IF):
+
+| Bench | Stimulus | Figures | Rows | Run time (CI run above, 8 at a time) |
+|---|---|---|---|---|
+| iq | RF tone at frf, -30 dBm, both IFs and each core's VREF recorded | irr_db, iq_phase_deg, iq_gain_db, cg_i_db, cg_q_db, vref_i_2lo_mv, vref_q_2lo_mv | cg, iq_phase, iq_gain, irr and the mismatch rows | 129 to 234 s |
+| iq_floor | the symmetric cores, gates at exact 45 deg bench phases through 100 ohm, stiff RF sources | as iq | floor_irr | 46 s |
+| leak, supply, current, ports | the single mixer's decks with pair = 1 | iso_lo_rf_db, iso_2lo_rf_db; psrr_if_db, psrr_ifq_db; idd_ma; s11_db | iso_lo_rf, iso_2lo_rf, psrr_ifi, psrr_ifq, idd, s11 | 153 to 203, 113 to 159, 116, 181 to 223 s |
+| review_iq, review_iq_exact | LO only; the second with exact antiphase sources in the splitter's place | gate peaks and margin, gate common mode, I/Q angle and gain at the gates, the polyphase's ratio and angle, buffer delay | none (make review_iq, `doc/review-iq-runs.md`) | not read |
+| iq_trim | command (`pepdbl/trim.py`): four pair runs a sample, VIQ from mid-range by secant steps to the least phase error | viq_trim_v, irr, phase and gain untrimmed and trimmed | none (make iq_trim) | about 10 min a sample, six at a time |
+
+These run times are about twice those of the CI run of 2026-12-23 (57 to 100 s an iq run) for
+the same decks and netlists; nothing in the runs changed between the two, so the difference is
+the machine's, and the whole CI's time below shows it too.
+
+`doc/design_review.rst` holds the pair's review: the plan's findings R21 to R27, the two
+reviews of the changed lo_quad plan (R36 to R57) and R58 from the pair's runs; `doc/failures.md`
+(I/Q pair) records what was tried, and `signoff/pending` what is still missed, each with its
+attempts. The planted fault `tests/faults/lo_quad_ring_unit.patch` (one ring unit 44 um long
+instead of 4.4 um) is a [[fault]] of iq.toml; the CI run above reports it caught by iq_phase_3g5, whose worst corner
+reads -19.1 deg (ss_cold) against 1 deg.
+
 ## Getting started
 
 On a machine with the tools below, two commands do everything, each building what it needs
@@ -145,10 +252,15 @@ from source, runs the tests and then `signoff run` on every configuration in `si
 prints `signoff/pending`. In its run of 2026-12-23 on a clean clone with an empty HOME the three
 sign-off runs took about 40 s (core.toml), 15 min 21 s (iq.toml: 14 min 5 s of rows, 1 min 16 s
 of the planted fault) and 14 min 39 s (pepdbl.toml), and the whole CI 1873 s (31 min 13 s)
-against the 30 minutes it aims at. One row pair moved out of R27's placement to keep it
-there: the pair's mismatch rows (irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot
-only, and `make iq_trim` runs them at all five corners, because a pair run takes 57 to 100 s
-when eight share the machine and 48 more would add about 10 minutes.
+against the 30 minutes it aims at. Its last run, of 2026-12-24 on a clean clone with an empty
+HOME, ended with core.toml and pepdbl.toml at SIGNOFF PASS and iq.toml at SIGNOFF OPEN, and took
+3466 s (57 min 46 s): iq.toml's rows 1820 s and its fault 129 s, pepdbl.toml's rows 1034 s and its
+faults 388 s. pepdbl.toml's decks and netlists were the same in both runs, and its rows took 1.7
+times as long, so most of the difference is the machine's speed on that day, not the pair. One row
+pair moved out of R27's placement to keep CI near its aim: the pair's mismatch rows
+(irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot only, and `make iq_trim` runs them at
+all five corners, because a pair run takes 57 to 100 s when eight share the machine (129 to 234 s
+in the slower run) and 48 more would add about 10 minutes (about 20 in the slower run).
 
 The project needs ngspice 45, OpenVAF, xschem, Magic, netgen and KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, pytest and the klayout module (matplotlib for `make plots`), and
