@@ -198,7 +198,7 @@ of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot), 26.4 (ss_cold), 27.0
 The trim searches VIQ for the least I/Q phase error on 16 samples of its own deck, which are
 other draws than the iq bench's: the worst image rejection goes from 30.5 dB untrimmed to 34.0 dB
 trimmed at tt and from 28.2 to 29.5 dB at ss_cold, the phase within 0.24 deg once trimmed and the
-gain imbalance left at up to 0.35 and 0.58 dB. The trim ran at two corners for time (64 searches
+gain imbalance left at up to 0.35 and 0.58 dB. The trim ran at two corners for time (32 searches
 of four pair runs each took about 65 minutes, six at a time); ss_hot, ff_cold and ff_hot were not
 trimmed. `make iq_mismatch` (`doc/iq-mismatch.md`, tt, 5.8 GHz) holds the kit's mismatch at
 zero cell by cell: the gain spread is 0.19 dB sigma with only iq_gm varying, 0.20 dB with the
