@@ -252,11 +252,14 @@ from source, runs the tests and then `signoff run` on every configuration in `si
 prints `signoff/pending`. In its run of 2026-12-23 on a clean clone with an empty HOME the three
 sign-off runs took about 40 s (core.toml), 15 min 21 s (iq.toml: 14 min 5 s of rows, 1 min 16 s
 of the planted fault) and 14 min 39 s (pepdbl.toml), and the whole CI 1873 s (31 min 13 s)
-against the 30 minutes it aims at. Its last run, of 2026-12-24 on a clean clone with an empty
-HOME, ended with core.toml and pepdbl.toml at SIGNOFF PASS and iq.toml at SIGNOFF OPEN, and took
+against the 30 minutes it aims at. Its run of 2026-12-24 on a clean clone with an empty
+HOME, the one the pair's tables above come from, ended with core.toml and pepdbl.toml at SIGNOFF PASS and iq.toml at SIGNOFF OPEN, and took
 3466 s (57 min 46 s): iq.toml's rows 1820 s and its fault 129 s, pepdbl.toml's rows 1034 s and its
 faults 388 s. pepdbl.toml's decks and netlists were the same in both runs, and its rows took 1.7
-times as long, so most of the difference is the machine's speed on that day, not the pair. One row
+times as long, so most of the difference is the machine's speed on that day, not the pair. A
+later run the same day, on a fresh clone with the specification's folder beside it (so the lock
+check ran, and passed), ended the same three ways in 2924 s (48 min 44 s): iq.toml's rows
+1373 s, pepdbl.toml's rows 964 s and faults 406 s. One row
 pair moved out of R27's placement to keep CI near its aim: the pair's mismatch rows
 (irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot only, and `make iq_trim` runs them at
 all five corners, because a pair run takes 57 to 100 s when eight share the machine (129 to 234 s
