@@ -9,11 +9,12 @@
 
 .control
 if pair = 1
-  save v(ifqp) v(ifqn)
+  save v(ifqp) v(ifqn) v(xdut.xip.xcores.xquadi.gp) v(xdut.xip.xcores.xquadi.gn) v(xdut.xip.xcores.xquadq.gp)
+  save v(xdut.xip.xcores.xquadq.gn) v(xdut.xip.xcores.vrefi) v(xdut.xip.xcores.vrefq)
 end
 tran 10p 300n 100n 10p
 if pair = 1
-  linearize v(vdd) v(ifp) v(ifn) v(ifqp) v(ifqn)
+  linearize v(vdd) v(ifp) v(ifn) v(ifqp) v(ifqn) v(xdut.xip.xcores.xquadi.gp) v(xdut.xip.xcores.xquadi.gn) v(xdut.xip.xcores.xquadq.gp) v(xdut.xip.xcores.xquadq.gn) v(xdut.xip.xcores.vrefi) v(xdut.xip.xcores.vrefq)
 else
   linearize v(vdd) v(ifp) v(ifn)
 end
@@ -26,7 +27,13 @@ let ifn = v(ifn)
 if pair = 1
   let ifqp = v(ifqp)
   let ifqn = v(ifqn)
-  wrdata wave.txt vdd ifp ifn ifqp ifqn
+  let gip = v(xdut.xip.xcores.xquadi.gp)
+  let gin = v(xdut.xip.xcores.xquadi.gn)
+  let gqp = v(xdut.xip.xcores.xquadq.gp)
+  let gqn = v(xdut.xip.xcores.xquadq.gn)
+  let vrefi = v(xdut.xip.xcores.vrefi)
+  let vrefq = v(xdut.xip.xcores.vrefq)
+  wrdata wave.txt vdd ifp ifn ifqp ifqn gip gin gqp gqn vrefi vrefq
 else
   wrdata wave.txt vdd ifp ifn
 end

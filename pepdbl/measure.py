@@ -66,8 +66,8 @@ def read_columns(path, wanted):
 
 # windows
 
-def load_wave(folder, wanted, window=WINDOW):
-    path = folder / "wave.txt"
+def load_wave(folder, wanted, window=WINDOW, name="wave.txt"):
+    path = folder / name
     columns = read_columns(path, ["time", *wanted])
     time = columns.pop("time")
     if len(time) < 2:
@@ -198,6 +198,11 @@ def supply(args):
         q = load_wave(run_folder(args), ["ifqp", "ifqn"])
         q_product = floored_bin(q["ifqp"] - q["ifqn"], F_SUPPLY, "q if differential")
         figures.append(("psrr_ifq_db", 20 * np.log10(vdd / q_product)))
+        # what the quads see of the tone: gate common mode against their own vref
+        gates = load_wave(run_folder(args), ["gip", "gin", "gqp", "gqn", "vrefi", "vrefq"])
+        tone = max(floored_bin((gates[p] + gates[n]) / 2 - gates[vref], F_SUPPLY, f"{p} {n} against {vref}")
+                   for p, n, vref in (("gip", "gin", "vrefi"), ("gqp", "gqn", "vrefq")))
+        figures.append(("gate_tone_db", 20 * np.log10(vdd / tone)))
     return figures, []
 
 

@@ -2,11 +2,15 @@ import sys
 
 import numpy as np
 
-from pepdbl.measure import (F_IF, MeasureError, folder_parser, load_wave, read_table, report, rf_frequency,
+from pepdbl.measure import (F_IF, MeasureError, folder_parser, load_wave, read_columns, read_table, report, rf_frequency,
                             run_folder, tone_bins)
 
 # each phase's upward peak must clear VREF - VGQ by this much to switch the quad
 SWITCH_MARGIN = 0.1
+
+# lo powers of the iq_angle bench, dBm available
+LO_POWERS = (0, 4, 8)
+NOMINAL_PLO = 4
 
 
 def lo_drive(args):
@@ -80,8 +84,6 @@ def iq_lo_drive(args):
     common = max(abs(bins["gip"] + bins["gin"]) / abs(i_gate), abs(bins["gqp"] + bins["gqn"]) / abs(q_gate))
     a, b = bins["p0"] - bins["p2"], bins["p1"] - bins["p3"]
     ring = bins["ringi"] - bins["ringib"]
-    # q lags i by 45 deg at the lo; its error counts twice at 2xlo
-    lag = -np.degrees(np.angle(q_gate / i_gate))
     delay = -np.angle(i_gate / ring) / (2 * np.pi * f_lo)
 
     return [
@@ -89,7 +91,7 @@ def iq_lo_drive(args):
         ("gate_peak_v", min(peaks)),
         ("gate_cm_pct", 100 * common),
         ("gate_fund_i_v", abs(i_gate) / 2),
-        ("gate_iq_2lo_deg", 2 * (lag - 45)),
+        ("gate_iq_2lo_deg", gate_angle({gate: wave[gate] for gate in ("gip", "gin", "gqp", "gqn")}, f_lo)),
         ("gate_iq_gain_db", 20 * np.log10(abs(q_gate) / abs(i_gate))),
         ("poly_ratio_db", 20 * np.log10(abs(a) / abs(b))),
         ("poly_angle_deg", np.degrees(np.angle(a / b))),
@@ -98,7 +100,56 @@ def iq_lo_drive(args):
     ]
 
 
-CHECKS = {"lo": lo_drive, "headroom": headroom, "iqlo": iq_lo_drive}
+def gate_angle(wave, f_lo):
+    # q lags i by 45 deg at the lo; its error counts twice at 2xlo
+    bins = {name: tone_bins(values, f_lo)[1] for name, values in wave.items()}
+    i_gate, q_gate = bins["gip"] - bins["gin"], bins["gqp"] - bins["gqn"]
+    if i_gate == 0 or q_gate == 0:
+        raise MeasureError(f"no LO at {f_lo:.9g} Hz across a core's gates")
+    return 2 * (-np.degrees(np.angle(q_gate / i_gate)) - 45)
+
+
+def iq_angle(args):
+    # the gates' i/q angle at 0 and +8 dBm of lo against its value at +4 dBm
+    frf = rf_frequency(args)
+    f_lo = (frf - F_IF) / 2
+    folder = run_folder(args)
+    angles = {}
+    for power in LO_POWERS:
+        wave = load_wave(folder, ["gip", "gin", "gqp", "gqn"], name=f"wave_plo{power}.txt")
+        angles[power] = gate_angle(wave, f_lo)
+    moves = [angles[power] - angles[NOMINAL_PLO] for power in LO_POWERS if power != NOMINAL_PLO]
+    return [
+        ("gate_iq_2lo_deg", angles[NOMINAL_PLO]),
+        ("iq_angle_plo_deg", max(moves, key=abs)),
+    ]
+
+
+POLY_POINTS = (1.14e9, 1.74e9, 2.89e9)
+
+
+def polyphase(args):
+    # p0 - p180 against p90 - p270 at the band's lo points, each the worst by magnitude
+    path = run_folder(args) / "poly.txt"
+    columns = read_columns(path, ["frequency", "p0_re", "p0_im", "p90_re", "p90_im"])
+    ratios = []
+    for f in POLY_POINTS:
+        rows = np.flatnonzero(np.abs(columns["frequency"] - f) < 1.0)
+        if len(rows) != 1:
+            raise MeasureError(f"{path} has no single row at {f:.9g} Hz")
+        row = rows[0]
+        p0 = columns["p0_re"][row] + 1j * columns["p0_im"][row]
+        p90 = columns["p90_re"][row] + 1j * columns["p90_im"][row]
+        if p0 == 0 or p90 == 0:
+            raise MeasureError(f"no polyphase output at {f:.9g} Hz")
+        ratios.append(p0 / p90)
+    return [
+        ("poly_balance_db", max((20 * np.log10(abs(ratio)) for ratio in ratios), key=abs)),
+        ("poly_balance_deg", max((np.degrees(np.angle(ratio)) - 90 for ratio in ratios), key=abs)),
+    ]
+
+
+CHECKS = {"lo": lo_drive, "headroom": headroom, "iqlo": iq_lo_drive, "angle": iq_angle, "poly": polyphase}
 
 
 def main(argv=None):

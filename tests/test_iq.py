@@ -172,7 +172,8 @@ def test_iq_settings_fail(tmp_path, capsys, monkeypatch, options, message):
 
 # supply on the pair
 
-def supply_columns(grid, with_q=True):
+def supply_columns(grid, with_q=True, i_tone=1e-3, q_tone=0.5e-3):
+    # the gates' common mode carries 2 mV of the tone; vref follows it but for i_tone (q_tone)
     columns = {
         "vdd": 1.2 + grid.tone(F_SUPPLY, 10e-3),
         "ifp": 0.7 + grid.tone(F_SUPPLY, 30e-6, 0.3),
@@ -181,6 +182,10 @@ def supply_columns(grid, with_q=True):
     if with_q:
         columns["ifqp"] = 0.7 + grid.tone(F_SUPPLY, 15e-6, 1.1)
         columns["ifqn"] = 0.7 - grid.tone(F_SUPPLY, 5e-6, 1.1)
+        for core, tone in (("i", i_tone), ("q", q_tone)):
+            columns[f"g{core}p"] = 0.58 + grid.tone(F_SUPPLY, 2e-3, 0.4) + grid.tone(2.89e9, 0.4)
+            columns[f"g{core}n"] = 0.58 + grid.tone(F_SUPPLY, 2e-3, 0.4) - grid.tone(2.89e9, 0.4)
+            columns[f"vref{core}"] = 0.8 + grid.tone(F_SUPPLY, 2e-3 - tone, 0.4)
     return columns
 
 
@@ -192,7 +197,32 @@ def test_supply_reads_the_q_if_on_the_pair(tmp_path, capsys):
 
     assert code == 0, err
     assert figures == {"psrr_if_db": pytest.approx(db20(10e-3 / 50e-6), abs=1e-3),
-                       "psrr_ifq_db": pytest.approx(db20(10e-3 / 20e-6), abs=1e-3)}
+                       "psrr_ifq_db": pytest.approx(db20(10e-3 / 20e-6), abs=1e-3),
+                       "gate_tone_db": pytest.approx(db20(10e-3 / 1e-3), abs=1e-3)}
+
+
+@pytest.mark.parametrize("i_tone, q_tone", [(1e-3, 0.25e-3), (0.25e-3, 1e-3)])
+def test_supply_gate_tone_takes_the_worse_core(tmp_path, capsys, i_tone, q_tone):
+    grid = small_grid()
+    write_wave(tmp_path, supply_columns(grid, i_tone=i_tone, q_tone=q_tone), grid.time)
+
+    code, figures, out, err = measure(capsys, "supply", tmp_path, "--frf", str(FRF), "--pair", "1")
+
+    assert code == 0, err
+    assert figures["gate_tone_db"] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_supply_gate_tone_needs_its_vref(tmp_path, capsys):
+    grid = small_grid()
+    columns = supply_columns(grid)
+    del columns["vrefq"]
+    write_wave(tmp_path, columns, grid.time)
+
+    code, figures, out, err = measure(capsys, "supply", tmp_path, "--frf", str(FRF), "--pair", "1")
+
+    assert code != 0
+    assert out == ""
+    assert "vrefq" in err
 
 
 def test_supply_on_the_single_mixer_reads_no_q(tmp_path, capsys, monkeypatch):

@@ -168,3 +168,87 @@ def test_pair_lo_missing_column_fails(tmp_path, capsys):
 def test_pair_lo_without_gate_drive_fails(tmp_path, capsys):
     argv = pair_lo(tmp_path, q_amplitude=0.0)
     assert "gates" in fails(capsys, argv)
+
+
+# the gates' i/q angle against lo power
+
+def angle_waves(tmp_path, lags):
+    # lags: q behind i at the lo, in degrees, at 0, 4 and +8 dBm
+    grid = Sampling()
+    for power, lag in zip((0, 4, 8), lags):
+        columns = {
+            "gip": 0.58 + grid.tone(F_LO, 0.40), "gin": 0.58 + grid.tone(F_LO, 0.40, np.pi),
+            "gqp": 0.58 + grid.tone(F_LO, 0.38, -np.radians(lag)),
+            "gqn": 0.58 + grid.tone(F_LO, 0.38, np.pi - np.radians(lag)),
+        }
+        write_wave(tmp_path, columns, grid.time).rename(tmp_path / f"wave_plo{power}.txt")
+    return ["angle", "--dir", str(tmp_path), "--frf", str(FRF)]
+
+
+def test_angle_known_answer(tmp_path, capsys):
+    found = figures(capsys, angle_waves(tmp_path, (45.2, 45.5, 45.6)))
+    assert found["gate_iq_2lo_deg"] == pytest.approx(1.0, abs=1e-3)
+    assert found["iq_angle_plo_deg"] == pytest.approx(-0.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("lags, worst", [((45.0, 45.5, 45.6), -1.0), ((45.6, 45.5, 45.0), -1.0),
+                                         ((45.7, 45.5, 45.4), 0.4), ((45.4, 45.5, 45.7), 0.4)])
+def test_angle_worst_in_both_orders(tmp_path, capsys, lags, worst):
+    assert figures(capsys, angle_waves(tmp_path, lags))["iq_angle_plo_deg"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_angle_missing_power_fails(tmp_path, capsys):
+    argv = angle_waves(tmp_path, (45.0, 45.0, 45.0))
+    (tmp_path / "wave_plo8.txt").unlink()
+    assert "wave_plo8.txt" in fails(capsys, argv)
+
+
+# the polyphase's outputs
+
+def poly_table(tmp_path, ratio=1.0, angle_deg=90.0, points=(1.14e9, 1.74e9, 2.89e9), at=2.89e9, garble=False):
+    # p0 against p90, off by ratio and angle at one frequency only
+    rows = []
+    for f in np.arange(1.14e9, 2.89e9 + 1, 10e6):
+        p90 = 0.03 * np.exp(-1j * f / 1e9)
+        off = np.isclose(f, at)
+        p0 = p90 * (ratio if off else 1.0) * np.exp(1j * np.radians(angle_deg if off else 90.0))
+        if np.isclose(f, POINTS).any() and not any(np.isclose(f, point) for point in points):
+            continue
+        rows.append((f, p0.real, p0.imag, p90.real, p90.imag))
+    text = " frequency p0_re p0_im p90_re p90_im\n" + "\n".join(" ".join(f"{v:.15e}" for v in row) for row in rows)
+    if garble:
+        text = text.replace("e", "x", 7)
+    (tmp_path / "poly.txt").write_text(text + "\n")
+    return ["poly", "--dir", str(tmp_path), "--frf", str(FRF)]
+
+
+POINTS = np.array([1.14e9, 1.74e9, 2.89e9])
+
+
+@pytest.mark.parametrize("at", [1.14e9, 1.74e9, 2.89e9])
+def test_poly_known_answer(tmp_path, capsys, at):
+    found = figures(capsys, poly_table(tmp_path, ratio=1.01, angle_deg=90.3, at=at))
+    assert found["poly_balance_db"] == pytest.approx(20 * np.log10(1.01), abs=1e-3)
+    assert found["poly_balance_deg"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_poly_reads_only_its_points(tmp_path, capsys):
+    found = figures(capsys, poly_table(tmp_path, ratio=2.0, angle_deg=120.0, at=2.0e9))
+    assert found["poly_balance_db"] == pytest.approx(0.0, abs=1e-9)
+    assert found["poly_balance_deg"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_poly_sign_of_a_lag(tmp_path, capsys):
+    found = figures(capsys, poly_table(tmp_path, ratio=0.99, angle_deg=89.8))
+    assert found["poly_balance_db"] == pytest.approx(20 * np.log10(0.99), abs=1e-3)
+    assert found["poly_balance_deg"] == pytest.approx(-0.2, abs=1e-3)
+
+
+def test_poly_missing_point_fails(tmp_path, capsys):
+    argv = poly_table(tmp_path, points=(1.14e9, 2.89e9))
+    assert "1.74e+09" in fails(capsys, argv)
+
+
+def test_poly_garbled_table_fails(tmp_path, capsys):
+    argv = poly_table(tmp_path, garble=True)
+    assert "poly.txt" in fails(capsys, argv)
