@@ -220,17 +220,27 @@ iq_checks: deps all
 	mv build/iq-checks.md doc/iq-checks.md
 
 # where the pair's mismatch comes from: the iq bench's 16 samples at tt, 5.8 GHz, on copies of
-# the schematic netlists with the kit's mm_ok=0 on every device of the cells named "off", so
-# only the rest vary; recorded in doc/iq-mismatch.md
-MM_SETS := lo_chain:iq_gm,quad,if_load,bias cores:lo_split,lo_quad,bias gm:lo_split,lo_quad,quad,if_load,bias
+# the schematic netlists with the kit's mm_ok=0 on the devices named "off", so only the rest
+# vary; recorded in doc/iq-mismatch.md. A set is name:off,off,...; an off is a cell (every MOS,
+# rppd, rsil and cmim in it) or cell/DEV+DEV (those device lines of the cell's netlist).
+MM_ALL_BUT_IQ_GM := lo_split,lo_quad,quad,if_load,bias
+MM_GM_PAIRS := XMPI+XMNI+XMPQ+XMNQ
+MM_BLEED := XMBLEEDPI+XMBLEEDNI+XMBLEEDPQ+XMBLEEDNQ
+MM_TERM := XRTP+XRTN+XCB
+MM_SETS := lo_chain:iq_gm,quad,if_load,bias cores:lo_split,lo_quad,bias gm:$(MM_ALL_BUT_IQ_GM) \
+	gm_pairs:$(MM_ALL_BUT_IQ_GM),iq_gm/$(MM_BLEED)+$(MM_TERM) \
+	bleed:$(MM_ALL_BUT_IQ_GM),iq_gm/$(MM_GM_PAIRS)+$(MM_TERM) \
+	term:$(MM_ALL_BUT_IQ_GM),iq_gm/$(MM_GM_PAIRS)+$(MM_BLEED)
 iq_mismatch: deps all
 	{ echo "# Where the I/Q pair's mismatch comes from"; echo; \
-	  echo "Written by \`make iq_mismatch\`; schematic, tt, 5.8 GHz, 16 fixed-seed samples. Each run holds the kit's mismatch at zero (mm_ok=0 on every MOS, rppd, rsil and cmim) in the cells named off, so only the others vary; the samples' draws differ between runs, so only the ranges compare."; echo; \
+	  echo "Written by \`make iq_mismatch\`; schematic, tt, 5.8 GHz, 16 fixed-seed samples. Each run holds the kit's mismatch at zero (mm_ok=0) on the devices named off: every MOS, rppd, rsil and cmim of a cell named alone, the named devices of cell/DEV+DEV; only the others vary. The samples' draws differ between runs, so only the ranges compare. The LO drive is lo_quad as of commit $$(git log -1 --format=%h -- cells/lo_quad.sch)."; echo; \
 	  echo '```'; \
 	  for set in $(MM_SETS); do name=$${set%%:*}; off=$${set#*:}; \
 	    rm -rf build/iq_mm; cp -r build/cells build/iq_mm; \
-	    for c in $$(echo $$off | tr , ' '); do \
-	      sed -i -E '/^X.*(sg13_lv_[np]mos|rppd|rsil|cap_cmim)/ s/$$/ mm_ok=0/' build/iq_mm/$$c.spice; done; \
+	    for c in $$(echo $$off | tr , ' '); do f=build/iq_mm/$${c%%/*}.spice; \
+	      if [[ $$c != */* ]]; then sed -i -E '/^X.*(sg13_lv_[np]mos|rppd|rsil|cap_cmim)/ s/$$/ mm_ok=0/' $$f; \
+	      else for d in $$(echo $${c#*/} | tr + ' '); do \
+	        grep -q "^$$d " $$f || { echo "no $$d in $$f" >&2; exit 1; }; sed -i "/^$$d / s/$$/ mm_ok=0/" $$f; done; fi; done; \
 	    echo "$$name: mismatch off in $$off"; \
 	    { signoff sim sweeps/iq_mm.toml iq --corner tt --at frf=5.8e9 --samples 16 --out build/iq_mm_$$name $(JOBS) || true; } \
 	      | grep '^iq ' || exit 1; done; \
