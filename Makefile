@@ -2,7 +2,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
 MIXER_CELLS := lo_split rf_gm quad if_load bias
-CELLS := $(MIXER_CELLS) iq_gm lo_quad duty
+CELLS := $(MIXER_CELLS) iq_gm lo_quad
 PAIR_CELLS := $(filter-out $(MIXER_CELLS),$(CELLS))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)

@@ -16,7 +16,6 @@
 .include ../build/cells/bias.spice
 .include ../build/cells/iq_gm.spice
 .include ../build/cells/lo_quad.spice
-.include ../build/cells/duty.spice
 
 * the single mixer, or with pair = 1 the i/q pair with its i core on ifp ifn; each as the
 * ip, or with symmetric = 1 as its perfectly symmetric copy

@@ -16,14 +16,12 @@ xquadq DQP DQN GQP GQN VGQQ VREFQ IFQP IFQN VSS quad
 xloadq VDD IFQP IFQN if_load
 xbias VDD VSS IREF VBRF VGQ VREF IBS VBLD bias
 
-* each core's own vgq, 10 kOhm against its 2xlo kick (gates only, no dc)
+* each core's own vgq and vref: 10 kOhm against its 2xlo kick keeps one core's
+* switching instants off the other's, and carries no dc (gates only)
 xfgqi VGQ VGQI VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
+xfrfi VREF VREFI VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
 xfgqq VGQ VGQQ VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
-
-* each core's own vref, from a replica of its quad branch on its own gate drive: the
-* steering devices keep 45 % of the branch current whatever the drive
-xdutyi VDD VSS GIP GIN VGQI IREF VREFI duty
-xdutyq VDD VSS GQP GQN VGQQ IREF VREFQ duty
+xfrfq VREF VREFQ VSS rppd w=0.5e-6 l=20e-6 m=1 b=0
 
 * if wiring, the drawn core's 46 fF a pin
 xwifip IFIP VSS cparasitic C=46f

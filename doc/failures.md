@@ -337,3 +337,52 @@ entries from hand runs of the pair's cores with ideal 45 deg drives on their gat
   the coupling cap and CG at 3.5 GHz, tt fell from 4.51 to 3.09 dB. Third attempt, on the worst
   sample of the 2 kOhm case: the trim's loads on VSF too, or 45 pF on VSF: 25.6 and 25.9 dB.
   Listed in signoff/pending.
+
+## I/Q pair, second cut (lo_quad and duty)
+
+These come from hand runs of the pair's decks as `signoff sim signoff/iq.toml` writes them
+(review_iq and iq, schematic), with lo_quad's netlist swapped for each trial; "gates" is the
+smallest quad-gate peak at 2.89 GHz, "ss_hot 5.8 GHz CG" each path's CG there, and the
+supply current is the pair's at tt. The duty replica was in every run from the fourth on.
+
+- **Self-biased inverters after the ring.** Three inverter stages, each biased at its trip
+  point through a feedback resistor, gave 0.02 to 0.06 V at the gates at tt: an inverter at
+  its trip point draws 0.26 mA at tt, 0.05 mA at ss_cold and 0.52 mA at ff_cold for the same
+  size, so its gm follows the corner (R65). Differential load resistors between P and N
+  amplified the common mode more than the difference (the ring carries 10 to 35 % common mode
+  from lo_split's imbalance), and weak cross-coupled inverters against it latched.
+- **Current-starved inverters.** A PMOS current source above each inverter needs
+  Vgs + Vsg + 0.15 V, 1.12 V at tt: the sources sat in triode and the outputs carried no
+  gain. Fix: gates split, the NMOS gate AC-coupled and biased from a mirror, the PMOS gate from
+  a VDD-referred diode, the outputs' common mode set by a centre-tapped load into an NMOS diode.
+- **PMOS-input first stage.** A PMOS pair with loads to VSS rejects the common mode and carries
+  no supply tone, but its gain was 0.8 at 2.89 GHz: 0.12 to 0.15 V at the gates at 12 mA.
+- **First cut's stages A and B with a class-AB output.** 0.32 V at tt and 0.21 to 0.23 V at
+  ss_hot; ss_hot 5.8 GHz CG -0.01 dB against 1.5 dB, ss_hot 3.5 GHz CG 6.6 dB against the first
+  cut's 0.06 dB. Fix: a class-AB driver stage between B and the output (0.30 V at ss_hot).
+- **Gate dummies on the ring.** With the driver stage the I/Q phase at the IF read 1.66 deg at
+  tt and 2.21 deg at ff_cold, 2.3 GHz; 16, 20 and 24 um dummies moved the gates' angle from
+  +1.18 to -0.52 deg at 1.14 GHz but from +0.58 to -2.46 deg at 2.89 GHz, so no width fits the
+  band (R49). Fix: a copy of stage A on each unused ring node (angle 0.31 and -0.10 deg), stage
+  A shrunk to 7 um and 0.75 mA to pay for the copies.
+- **Other than stage B.** Stage B as a class-AB pair (0.15 to 0.18 V at ss_hot, 9 % common mode)
+  and no stage B at all with two class-AB stages after A (0.26 V at tt) both gave less than B.
+- **Flattening the band.** Lower centre-tap loads (1 to 1.5 kOhm against 3 to 4 kOhm) or
+  600 MHz-to-1.8 GHz input high-passes cut the drive at 1.74 GHz and brought the phase at tt,
+  3.5 GHz from -1.46 to -0.85 or +0.09 deg, but the ss_hot 5.8 GHz CG fell to 0.72 to 1.58 dB.
+  Not kept; the kept loads (4 and 3 kOhm) leave the mid band 2 to 3 dB into the ceiling.
+- **Phase at tt, 3.5 GHz (-1.46 deg, IRR 37.9 dB).** With stiff RF sources it reads -0.33 deg
+  and IRR 50.2 dB; with the LO at 0 dBm, -0.75 deg and CG 8.4 dB against 6.4 dB: the cores'
+  coupling through the shared RF port (R58, R61) grows with the drive. Steering share 0.50
+  against 0.45 (d = 0.5) moved it only to -1.33 deg, so the coupling does not ride on the
+  switching function's DC term alone. Listed in signoff/pending.
+- **rsil loads for the gain at 85 C.** rsil's +3100 ppm/K on stages A and B, with B AC-coupled
+  so that A's larger drop at 85 C leaves B its bias, gave 14.99 mA at tt and -0.10 dB of
+  ss_hot 5.8 GHz CG, the coupling caps and copies' loads costing more than the temperature
+  gained. Not kept.
+- **Four-stage polyphase.** Poles 0.95, 1.4, 2.2 and 3.3 GHz took the I/Q gain at ss_cold,
+  5.8 GHz from -0.36 to -0.13 dB and the IRR from 33.4 to 42.5 dB, but the ring fell from 0.054
+  to 0.038 V at ss_hot and the gates from 0.295 to 0.221 V; a larger driver stage and a
+  smaller stage B got back to 0.260 V at 14.95 mA, too near the 15 mA row for the mismatch
+  and the corners. Not kept; the three-stage network's imbalance at the RC corners holds
+  poly_balance and the gain rows there (signoff/pending).
