@@ -149,6 +149,25 @@ def conv(args):
             ("if_cm_2lo_mv", 1e3 * common_2lo)], []
 
 
+def rf_port(wave, frf):
+    # the rf tone's differential voltage at the pins against the current into them, referred
+    # to the 100 ohm of the source, so the incident wave carries its available power
+    v = tone_bins(wave["rfp"] - wave["rfn"], frf)[1]
+    i = tone_bins((wave["rfp_i"] - wave["rfn_i"]) / 2, frf)[1]
+    if v == 0 or i == 0:
+        raise MeasureError("no RF tone in the voltage or the current at the RF pins")
+    incident, reflected, impedance = (v + R_DIFF * i) / 2, (v - R_DIFF * i) / 2, v / i
+    p_rf = abs(incident) ** 2 / (2 * R_DIFF)
+    return p_rf, [("s11_db", 20 * np.log10(abs(reflected / incident))), ("zin_re_ohm", impedance.real),
+                  ("zin_im_ohm", impedance.imag), ("p_rf_dbm", 10 * np.log10(p_rf / 1e-3))]
+
+
+def match(args):
+    # any run that records the rf pins' voltages and currents
+    wave = load_wave(run_folder(args), ["rfp", "rfn", "rfp_i", "rfn_i"])
+    return rf_port(wave, rf_frequency(args))[1], []
+
+
 def lo_input_power(wave, f_lo):
     v_lo = tone_bins(wave["lo"], f_lo)[1]
     i_lo = tone_bins(wave["lo_i"], f_lo)[1]
@@ -489,7 +508,8 @@ def stab(args):
     return stability_margins(columns["frequency"], loop_gain(columns))
 
 
-BENCHES = {"conv": conv, "leak": leak, "supply": supply, "current": current, "noise": noise, "stab": stab, "iq": iq}
+BENCHES = {"conv": conv, "leak": leak, "supply": supply, "current": current, "noise": noise, "stab": stab, "iq": iq,
+           "match": match}
 
 
 # settings

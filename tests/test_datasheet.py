@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from pepdbl.datasheet import main
+from pepdbl.measure import main as measure_main
 from test_measure import Sampling, write_wave
 
 FRF = 3.5e9
@@ -134,6 +135,38 @@ def test_ports_fails_on_a_garbled_line(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
 
     assert "line 501" in fails(capsys, ["ports", "--dir", str(tmp_path), "--frf", str(FRF)])
+
+
+
+# the rf port's match alone, as the pair's iq runs give it
+
+PORT = ["rfp", "rfn", "rfp_i", "rfn_i"]
+
+
+def test_match_reads_what_ports_reads(tmp_path, capsys):
+    grid = Sampling()
+    columns = ports_columns(grid)
+    write_wave(tmp_path, columns, grid.time)
+    ports = figures(capsys, ["ports", "--dir", str(tmp_path), "--frf", str(FRF)])
+    write_wave(tmp_path, {name: columns[name] for name in PORT}, grid.time)
+
+    assert measure_main(["match", "--dir", str(tmp_path), "--frf", str(FRF)]) == 0
+    found = {match[1]: float(match[2]) for match in map(FIGURE.match, capsys.readouterr().out.splitlines()) if match}
+
+    assert set(found) == {"s11_db", "zin_re_ohm", "zin_im_ohm", "p_rf_dbm"}
+    assert found == {name: ports[name] for name in found}
+
+
+@pytest.mark.parametrize("column", PORT)
+def test_match_fails_without_a_column(tmp_path, capsys, column):
+    grid = Sampling()
+    columns = {name: value for name, value in ports_columns(grid).items() if name in PORT and name != column}
+    write_wave(tmp_path, columns, grid.time)
+
+    assert measure_main(["match", "--dir", str(tmp_path), "--frf", str(FRF)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert column in captured.err
 
 
 # if bandwidth
