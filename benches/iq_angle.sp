@@ -21,7 +21,7 @@ foreach power 0 4 8
   let gin = v(xdut.xip.xcores.xquadi.gn)
   let gqp = v(xdut.xip.xcores.xquadq.gp)
   let gqn = v(xdut.xip.xcores.xquadq.gn)
-  wrdata wave_plo$power.txt gip gin gqp gqn
+  wrdata wave_plo{$power}.txt gip gin gqp gqn
 end
 .endc
 

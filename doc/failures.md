@@ -386,3 +386,15 @@ supply current is the pair's at tt. The duty replica was in every run from the f
   smaller stage B got back to 0.260 V at 14.95 mA, too near the 15 mA row for the mismatch
   and the corners. Not kept; the three-stage network's imbalance at the RC corners holds
   poly_balance and the gain rows there (signoff/pending).
+- **The second cut as committed (ae044ea), full `signoff run signoff/iq.toml`.** idd 14.2 mA
+  at tt, ss_hot CG 6.5 dB at 3.5 GHz and 1.96 dB at 5.8 GHz, gate_margin met at every corner;
+  but nine rows that the first cut meets were missed: iq_phase_2g3 -1.12 deg (ss_cold),
+  iq_gain_2g3 0.42 dB and irr_2g3 32.2 dB (ff_cold), iq_phase_3g5 -2.43 deg (ss_cold),
+  irr_3g5 33.5 dB, iq_gain_5g8 -0.36 dB (ss_cold), irr_5g8 33.5 dB, floor_irr 59.6 dB; CG at
+  ss_cold, 2.3 GHz fell to -1.7 dB. Cause: the drive has no ceiling, 0.6 to 0.7 V at the cold
+  corners and mid band, so the cores couple through the RF port's common mode (stiff RF
+  sources: ss_cold, 3.5 GHz 0.07 deg and IRR 57.5 dB; the LO 2 dB lower: -0.64 deg) and the
+  quads lose CG to overdrive; the three-stage polyphase's imbalance at the RC corners adds to
+  the gain rows. Fix not built: a gate amplitude held in about 0.30 to 0.42 V over corners and
+  band (a limiting last stage or an amplitude loop). lo_quad went back to its first cut, and
+  the duty replica went with the second cut; both stay in git history (ae044ea).
