@@ -393,7 +393,7 @@ supply current is the pair's at tt. The duty replica was in every run from the f
   irr_3g5 33.5 dB, iq_gain_5g8 -0.36 dB (ss_cold), irr_5g8 33.5 dB, floor_irr 59.6 dB; CG at
   ss_cold, 2.3 GHz fell to -1.7 dB. Cause: the drive has no ceiling, 0.6 to 0.7 V at the cold
   corners and mid band, so the cores couple through the RF port's common mode (stiff RF
-  sources: ss_cold, 3.5 GHz 0.07 deg and IRR 57.5 dB; the LO 2 dB lower: -0.64 deg) and the
+  sources: ss_cold, 3.5 GHz 0.07 deg and IRR 57.5 dB; the LO at -2 dBm: -0.64 deg) and the
   quads lose CG to overdrive; the three-stage polyphase's imbalance at the RC corners adds to
   the gain rows. Fix not built: a gate amplitude held in about 0.30 to 0.42 V over corners and
   band (a limiting last stage or an amplitude loop). lo_quad went back to its first cut, and
