@@ -433,7 +433,10 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - open: the gate fundamental is 0.35, 0.33 and 0.26 V at tt and 0.26, 0.24 and 0.18 V at
        ss_hot at 1.14, 1.74 and 2.89 GHz (make review_iq); the peak clears VREF - VGQ + 0.1 V by
        30 and 15 mV at tt at the two lower points and misses it by 38 mV at tt, 2.89 GHz and by
-       28 to 95 mV at 85 C; see R36 and R48
+       28 to 95 mV at 85 C; see R36 and R48. gate_margin (a row of signoff run iq since the
+       second-cut plan, R63) reads -38 mV at tt and -27 to -95 mV at the other corners, 2.89 GHz
+       (signoff sim review_iq, first cut); the second cut met it at every corner and was not
+       kept (R59 to R63 below)
    * - R23
      - buffer delay mismatch about 1.1 ps sigma
      - four copies of the splitter's stage: 2.2 to 2.5 deg sigma at the IF
@@ -446,7 +449,10 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
        untrimmed at 5.8 GHz against 30 dB (make iq_trim; tt and ss_hot in signoff run iq), held
        there by a gain imbalance to -0.71 dB that the trim does not correct; make iq_mismatch
        traces the gain spread to iq_gm's transconductors, not the buffers
-       (``doc/iq-mismatch.md``, ``doc/failures.md``)
+       (``doc/iq-mismatch.md``, ``doc/failures.md``); split one level further, the gm pairs
+       carry 0.201 dB and 2.10 deg sigma at tt, 5.8 GHz, the bleeds and termination 0.002 dB
+       each (``doc/iq-mismatch.md``); two larger gm pairs inside S11's budget were run and not
+       kept (``doc/failures.md``)
    * - R24
      - the splitter's imbalance moves I against Q at second order
      - ss_hot, 2.89 GHz: 9 % common mode; single-ended stages carry 14 to 21 % to the gates
@@ -638,7 +644,8 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - cascode each gm pair
      - floor_irr and iq_phase rows
      - open: no cascode (no headroom at ss_cold under the signed-off quad and load); the floor
-       reads the method on stiff sources (R25, R58)
+       reads the method on stiff sources (R25, R58); floor_irr_50 reads 44.5 dB at the first
+       cut's 0.35 V against 45 dB (R61)
    * - R53
      - lo_split's third harmonic reaches I and Q differently
      - 0.9 % H3: up to 1.1 deg at the IF
@@ -681,4 +688,139 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
      - high
      - a cascode in each gm pair or a lower duty term; neither is taken (R52)
      - floor_irr at 50 ohm against stiff sources (hand run); iq_phase rows
-     - open: the nominal phase rows carry it
+     - open: the nominal phase rows carry it; floor_irr_50 (R61) now reads it as a row,
+       44.5 dB at tt with the first cut's drive; the second cut's 0.6 to 0.7 V drive raised it
+       until the cold corners' phase rows failed (``doc/failures.md``)
+
+.. list-table:: Review of the pair's second-cut plan (R59 to R63, from the plan's own review)
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R59
+     - a compressing interpolator skews I against Q
+     - f(v) = v - c v^3 on the two weighted sums: about 1 deg at the IF for 0.6 % third
+       harmonic
+     - high
+     - linear interpolation, compression only after I and Q are formed
+     - iq_angle_plo (signoff run iq): the gates' I/Q angle at 0 and +8 dBm of LO against +4 dBm
+     - open: 0.74 deg at tt and 0.66 deg at ff_cold, 1.14 GHz, against 0.5 deg (signoff sim
+       iq_angle, first cut); listed in signoff/pending
+   * - R60
+     - interpolating pairs load the polyphase outputs with conductances of opposite sign
+     - about 6 deg and 0.5 dB at the IF at 2.89 GHz (estimate)
+     - high
+     - cascode or neutralise the interpolating pairs
+     - poly_balance and poly_balance_deg (signoff run iq): ac run of the polyphase with its
+       real loads
+     - open: 0.18 to 0.27 dB and 0.29 to 0.66 deg over the corners on the first cut, against
+       0.05 dB and 0.1 deg; -0.21 dB and -0.19 deg worst with the second cut's stage-A copies;
+       no cascode or neutralisation built; listed in signoff/pending
+   * - R61
+     - neither a stiffer VBRF nor a cascode reaches the coupling floor
+     - tt, 3.5 GHz, 50 ohm sources: about 2.9 dB against the 11 dB needed
+     - high
+     - each core's VREF - VGQ at about 0.7 of its gate peak, and a ceiling on the drive
+     - floor_irr_50 (signoff run iq)
+     - open: the second cut built a replica per core for VREF, but its drive had no ceiling
+       and the cold corners' phase rows failed; floor_irr_50 reads 44.5 dB on the first cut's
+       0.35 V against 45 dB (signoff sim iq_floor); listed in signoff/pending
+   * - R62
+     - an AC-coupled output whose common mode follows VDD/2 fails the supply target
+     - ss_hot: gates about 6 dB below the pin against 20 dB
+     - high
+     - a tone-free output common mode; read on gate common mode - VREF
+     - gate_tone (signoff run iq); psrr rows
+     - closed for gate_tone: 23.8 dB at ss_cold to 30.2 dB at ff_hot on the first cut's
+       followers (signoff sim supply at each corner); psrr_ifi and psrr_ifq stay open (R23,
+       signoff/pending)
+   * - R63
+     - the drive budget used the wrong corner and too light a load
+     - ss_cold, 2.89 GHz needs 0.30 V; about 160 fF and 1 mA a gate
+     - medium
+     - budget 160 fF and 1 mA a gate; margin at every corner
+     - gate_margin (signoff run iq)
+     - open: met at every corner by the second cut, not kept; the first cut misses by 27 to
+       95 mV (R22); listed in signoff/pending
+
+A reviewer given only the specification and the second-cut plan as first drawn (trip-biased
+inverter stages after the ring, a shared mid-rail bias, a replica of the quad branch per core
+for VREF) found R64 to R71 before sizing, from hand estimates. The second cut as built took
+differential stages instead of the inverters, and it was not kept.
+
+.. list-table:: Review of the second-cut plan as first drawn (R64 to R71)
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R64
+     - the first inverter stage has too little gain at the top of the band
+     - about 1.2 at 2.89 GHz
+     - high
+     - differential stages with resistive loads before any inverter
+     - review_iq gate peaks (hand runs, ``doc/failures.md``)
+     - closed in the second cut (the first cut's stages A and B kept ahead of the class-AB
+       stages), which left
+   * - R65
+     - trip-biased inverters' gm follows the corner
+     - 16.8 dB of spread; 0.05 to 0.52 mA for one size at ss_cold and ff_cold
+     - high
+     - bias from mirrors, not from the trip point
+     - hand runs (``doc/failures.md``, self-biased inverters)
+     - closed: seen in the trials (0.02 to 0.06 V at the gates); split-gate stages biased from
+       mirrors took their place
+   * - R66
+     - a shared mid-rail bias closes a positive common-mode loop
+     - a relaxation near 10 MHz
+     - high
+     - each stage's common mode set locally (centre-tapped load)
+     - hand runs
+     - closed in the second cut (centre-tapped loads into an NMOS diode), which left
+   * - R67
+     - the supply tone is amplified into the gate common mode
+     - gate common mode - VREF 4 to 8 dB above the pin
+     - high
+     - common mode referred to VSS or a filtered node, read against VREF
+     - gate_tone (signoff run iq)
+     - open for the second cut: gate_tone 8.5 dB at ff_hot (full signoff run iq); the first
+       cut meets it (R62)
+   * - R68
+     - the replica's drains at VDD misread the duty
+     - ratio 0.72 to 0.76 against 0.7
+     - medium
+     - replica drains on a node like the IF's common mode
+     - review_iq VREF against gate peak
+     - closed in the second cut (drains on a PMOS diode), which left
+   * - R69
+     - the replica's steering current carries the tone from its bias
+     - VBLD decoupled to VSS
+     - medium
+     - derive the steering current locally, decoupled to VDD
+     - gate_tone
+     - closed in the second cut, which left
+   * - R70
+     - the VIQ MOS capacitors trade amplitude for delay
+     - about +-1.5 dB for +-5 ps
+     - medium
+     - none taken: the trim range is kept (R40)
+     - iq_trim (make iq_trim)
+     - open: not addressed, and no run separates the trim's amplitude side-effect
+   * - R71
+     - the replica's capacitance scale does not match its current scale
+     - 1/4 of the gate load against 1/8 of the current
+     - low
+     - scale the capacitance with the current
+     - ``cells/duty.sch`` in ae044ea
+     - closed in the second cut (1/8), which left
