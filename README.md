@@ -186,6 +186,29 @@ attempts made at it, and the planted fault is caught.
 | idd: supply current, LO running | <= 15 mA | 17.0 mA | 17.0 mA | tt | missed |
 | floor_irr: floor of the image-rejection method, symmetric cores, stiff RF sources | >= 60 dB | 61.1 dB | 61.1 dB | tt | met |
 
+The plan's second cut adds five rows, run on this lo_quad by `signoff sim signoff/iq.toml
+BENCH --corner C` at each of their corners on 2026-12-24 (schematic); all but gate_tone miss, and
+each stands in `signoff/pending`:
+
+| Row | Target | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| gate_margin: smallest quad gate peak over VREF - VGQ + 0.1 V, 2.89 GHz LO, every corner | >= 0 V | -38 mV | -95 mV | ss_hot | missed |
+| poly_balance, poly_balance_deg: polyphase P0 against P90 with its real loads, 1.14 to 2.89 GHz, every corner | within 0.05 dB, 0.1 deg | 0.20 dB, 0.58 deg | 0.27 dB, 0.66 deg | ff_cold, ss_cold | missed |
+| iq_angle_plo: the gates' I/Q angle at 0 and +8 dBm against +4 dBm of LO, 1.14 GHz, tt and ff_cold | within 0.5 deg | 0.74 deg | 0.74 deg | tt | missed |
+| gate_tone: 30 MHz supply tone on gate common mode - VREF, every corner | >= 20 dB | 27.3 dB | 23.8 dB | ss_cold | met |
+| floor_irr_50: the floor deck on 50 ohm RF sources at 0.35 V of gate drive, tt | >= 45 dB | 44.5 dB | 44.5 dB | tt | missed |
+
+A second cut of lo_quad was built and run in full (commit ae044ea, `signoff run
+signoff/iq.toml` on the schematic): after the first cut's stages A and B it took a split-gate
+class-AB driver and output stage a path, copies of stage A on the four unused ring nodes, and a
+replica of the quad branch per core that set VREF from that core's own drive. It drew 14.2 mA at
+tt, kept 6.5 dB of CG at ss_hot, 3.5 GHz and 1.96 dB at 5.8 GHz, and met gate_margin at every
+corner; but its drive had no ceiling, 0.6 to 0.7 V at the cold corners, and nine rows that this
+lo_quad meets were missed there (the I/Q phase to -2.43 deg and the image rejection to 32.2 dB
+at ss_cold and ff_cold, floor_irr 59.6 dB). lo_quad is therefore still the first cut described
+above; `doc/failures.md` (I/Q pair, second cut) records the second cut's trials, and the fix it
+lacks, a gate amplitude held within about 0.30 to 0.42 V over the corners and band, is not built.
+
 The isolation figures are from the schematic with estimated wire loads and no substrate, so
 they are upper bounds. At 85 C the buffers' gain falls about 5 dB and the quad gates sit at 0.19
 to 0.26 V (R22, R48 in the review), which sets the CG misses; lo_quad's three stages and two
@@ -213,9 +236,11 @@ the Q IF as on the I IF):
 
 | Bench | Stimulus | Figures | Rows | Run time (CI run above, 8 at a time) |
 |---|---|---|---|---|
-| iq | RF tone at frf, -30 dBm, both IFs and each core's VREF recorded | irr_db, iq_phase_deg, iq_gain_db, cg_i_db, cg_q_db, vref_i_2lo_mv, vref_q_2lo_mv | cg, iq_phase, iq_gain, irr and the mismatch rows | 129 to 234 s |
-| iq_floor | the symmetric cores, gates at exact 45 deg bench phases through 100 ohm, stiff RF sources | as iq | floor_irr | 46 s |
-| leak, supply, current, ports | the single mixer's decks with pair = 1 | iso_lo_rf_db, iso_2lo_rf_db; psrr_if_db, psrr_ifq_db; idd_ma; s11_db | iso_lo_rf, iso_2lo_rf, psrr_ifi, psrr_ifq, idd, s11 | 153 to 203, 113 to 159, 116, 181 to 223 s |
+| iq | RF tone at frf, -30 dBm, both IFs, each core's VREF and the RF pin currents recorded | irr_db, iq_phase_deg, iq_gain_db, cg_i_db, cg_q_db, vref_i_2lo_mv, vref_q_2lo_mv, s11_db | cg, iq_phase, iq_gain, irr, the mismatch rows and s11 (5.8 GHz) | 129 to 234 s |
+| iq_floor | the symmetric cores, gates at exact 45 deg bench phases through 100 ohm, stiff RF sources, or 50 ohm ones at a set gate amplitude | as iq | floor_irr, floor_irr_50 | 46 s |
+| poly | ac, LO only: lo_quad's polyphase outputs with their loads | poly_balance_db, poly_balance_deg | poly_balance, poly_balance_deg | not timed yet |
+| iq_angle | LO only, at 0, +4 and +8 dBm | iq_angle_plo_deg | iq_angle_plo | not timed yet |
+| leak, supply, current, ports | the single mixer's decks with pair = 1 | iso_lo_rf_db, iso_2lo_rf_db; psrr_if_db, psrr_ifq_db, gate_tone_db; idd_ma; s11_db | iso_lo_rf, iso_2lo_rf, psrr_ifi, psrr_ifq, gate_tone, idd; ports none (s11 comes from the iq runs since the CI run named here) | 153 to 203, 113 to 159, 116, 181 to 223 s |
 | review_iq, review_iq_exact | LO only; the second with exact antiphase sources in the splitter's place | gate peaks and margin, gate common mode, I/Q angle and gain at the gates, the polyphase's ratio and angle, buffer delay | none (make review_iq, `doc/review-iq-runs.md`) | not read |
 | iq_trim | command (`pepdbl/trim.py`): four pair runs a sample, VIQ from mid-range by secant steps to the least phase error | viq_trim_v, irr, phase and gain untrimmed and trimmed | none (make iq_trim) | about 10 min a sample, six at a time |
 
