@@ -329,6 +329,17 @@ entries from hand runs of the pair's cores with ideal 45 deg drives on their gat
   run of `signoff sim signoff/iq.toml iq --corner tt --at frf=5.8e9 --samples 16` on a copy with
   the change; S11 and the other corners not run). Not kept: it trades the nominal rows and the
   CG rows for a row that it still misses. Listed in signoff/pending.
+- **gm pairs of longer channel (fifth attempt, after the split of make iq_mismatch).** With
+  iq_gm split further (doc/iq-mismatch.md) the gm pairs carry 0.201 dB and 2.10 deg sigma at
+  tt, 5.8 GHz, the bleeds 0.002 dB and the termination 0.001 dB; in the kit's mismatch model
+  most of the pairs' spread is the per-device length offset, which a longer channel dilutes.
+  Two trials, hand runs of the iq bench at tt, 5.8 GHz on 16 samples with the first cut of
+  lo_quad: 52.5u/0.16u at the same current gave a worst sample of 30.2 dB and -0.225 dB of gain,
+  S11 -12.46 dB, but CG at 5.8 GHz -0.83 dB (tt 3.5 GHz was 4.51 dB against 4.5 dB, so the CG
+  rows met today would go); 57.5u/0.18u with the bleeds at 34.5u gave 31.0 dB, CG 1.37 dB and
+  S11 -11.56 dB at tt for 0.8 mA more (idd already over, and S11 at ff_cold, -11.2 dB today,
+  would likely cross -10 dB; not run). Neither kept, and neither ran at the other corners.
+  Listed in signoff/pending.
 - **Followers' gates at VDD (supply tone).** psrr_ifi 18.5 dB and psrr_ifq 23.2 dB on the worst
   of 16 samples at ss_hot (signoff run iq). Stage C's loads and the followers' bias resistors
   both carry VDD's ripple to the followers' gates, so the gates' amplitude follows the tone.
