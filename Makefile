@@ -195,14 +195,23 @@ review_iq: deps all
 
 # the pair's mismatch sweep at its worst band point at every corner, and the VIQ search on each
 # sample at TRIM_CORNERS, recorded in doc/iq-trim.md; each line gives a figure's range over 16
-# samples
+# samples. The search keeps one file a corner in build/iq_trim, remade when a netlist changes,
+# so that the corners can run apart; each file's first line names its run
 TRIM_CORNERS ?= $(CORNERS)
-iq_trim: deps all
+comma := ,
+TRIM_FILES := $(foreach c,$(subst $(comma), ,$(TRIM_CORNERS)),build/iq_trim/$(c).txt)
+build/iq_trim/%.txt: $(NETLISTS) pepdbl/trim.py
+	mkdir -p build/iq_trim
+	{ echo "$*: signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16, run on $$(date -u +%F)"; \
+	  signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16 --out build/iq_trim/$* $(JOBS) | grep '^iq_trim '; } > $@.tmp
+	mv $@.tmp $@
+iq_trim: deps all $(TRIM_FILES)
 	{ echo "# I/Q trim runs"; echo; \
-	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed). iq_trim's deck places the pair on the sources directly, not through surroundings.spice, and its samples are other draws than iq's of the same number (their untrimmed figures differ), so only the ranges compare."; echo; \
+	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed). iq_trim's deck places the pair on the sources directly, not through surroundings.spice, and its samples are other draws than iq's of the same number (their untrimmed figures differ), so only the ranges compare. The trim's runs, a corner each:"; echo; \
+	  for f in $(TRIM_FILES); do echo "- $$(head -1 $$f)"; done; echo; \
 	  echo '```'; \
 	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep -E '^(iq|row) '; \
-	  { signoff sim signoff/iq.toml iq_trim --corner $(TRIM_CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep '^iq_trim '; \
+	  for f in $(TRIM_FILES); do tail -n +2 $$f; done; \
 	  echo '```'; } > build/iq-trim.md
 	mv build/iq-trim.md doc/iq-trim.md
 
