@@ -205,12 +205,17 @@ build/iq_trim/%.txt: $(NETLISTS) pepdbl/trim.py
 	{ echo "$*: signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16, run on $$(date -u +%F)"; \
 	  signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16 --out build/iq_trim/$* $(JOBS) | grep '^iq_trim '; } > $@.tmp
 	mv $@.tmp $@
-iq_trim: deps all $(TRIM_FILES)
+build/iq_trim/iq.txt: $(NETLISTS) benches/iq.sp
+	mkdir -p build/iq_trim
+	{ echo "signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16, run on $$(date -u +%F)"; \
+	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 --out build/iq_trim/iq $(JOBS) || true; } | grep -E '^(iq|row) '; } > $@.tmp
+	mv $@.tmp $@
+iq_trim: deps all build/iq_trim/iq.txt $(TRIM_FILES)
 	{ echo "# I/Q trim runs"; echo; \
-	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed). iq_trim's deck places the pair on the sources directly, not through surroundings.spice, and its samples are other draws than iq's of the same number (their untrimmed figures differ), so only the ranges compare. The trim's runs, a corner each:"; echo; \
-	  for f in $(TRIM_FILES); do echo "- $$(head -1 $$f)"; done; echo; \
+	  echo "Written by \`make iq_trim TRIM_CORNERS=$(TRIM_CORNERS)\`; each line is one signoff sim run of signoff/iq.toml on the schematic at 5.8 GHz, with a figure's range over 16 fixed-seed samples, and the mismatch rows' verdicts at every corner. iq_trim searches VIQ in four runs a sample, from mid-range (untrimmed) to the least I/Q phase error (trimmed). iq_trim's deck places the pair on the sources directly, not through surroundings.spice, and its samples are other draws than iq's of the same number (their untrimmed figures differ), so only the ranges compare. The runs, the trim's a corner each:"; echo; \
+	  for f in build/iq_trim/iq.txt $(TRIM_FILES); do echo "- $$(head -1 $$f)"; done; echo; \
 	  echo '```'; \
-	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 $(JOBS) || true; } | grep -E '^(iq|row) '; \
+	  tail -n +2 build/iq_trim/iq.txt; \
 	  for f in $(TRIM_FILES); do tail -n +2 $$f; done; \
 	  echo '```'; } > build/iq-trim.md
 	mv build/iq-trim.md doc/iq-trim.md
