@@ -446,7 +446,8 @@ document, found R47 to R57. R58 came from the pair's own runs. "signoff run iq" 
        irr_mismatch and iq_gain_mismatch (signoff run iq); make iq_trim; make iq_mismatch
      - open: the buffers' delay spread is 0.26 to 0.35 ps sigma (make review_iq), but the
        worst of 16 samples reads 26.4 dB at ss_cold and 27.0 to 28.3 dB at the other corners
-       untrimmed at 5.8 GHz against 30 dB (make iq_trim; tt and ss_hot in signoff run iq), held
+       untrimmed at 5.8 GHz against 30 dB (make iq_trim; tt and ss_hot in signoff run iq), and
+       iq_trim's own samples 29.5 dB at ss_cold trimmed (five corners, ``doc/iq-trim.md``), held
        there by a gain imbalance to -0.71 dB that the trim does not correct; make iq_mismatch
        traces the gain spread to iq_gm's transconductors, not the buffers
        (``doc/iq-mismatch.md``, ``doc/failures.md``); split one level further, the gm pairs
@@ -816,7 +817,9 @@ differential stages instead of the inverters, and it was not kept.
      - medium
      - none taken: the trim range is kept (R40)
      - iq_trim (make iq_trim)
-     - open: not addressed, and no run separates the trim's amplitude side-effect
+     - open: on make iq_trim's samples the trimmed gain imbalance reaches 0.47 dB at ss_hot and
+       0.58 dB at ss_cold against 0.24 and 0.41 dB untrimmed (``doc/iq-trim.md``, five
+       corners); not addressed
    * - R71
      - the replica's capacitance scale does not match its current scale
      - 1/4 of the gate load against 1/8 of the current

@@ -214,15 +214,22 @@ they are upper bounds. At 85 C the buffers' gain falls about 5 dB and the quad g
 to 0.26 V (R22, R48 in the review), which sets the CG misses; lo_quad's three stages and two
 followers a path take 13.6 mA of the 17.0 mA.
 
-The mismatch rows at the other three corners and the VIQ trim come from `make iq_trim` (its run
-of 2026-12-24 with TRIM_CORNERS=tt,ss_cold, schematic, `doc/iq-trim.md`). Untrimmed, the worst
-of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot), 26.4 (ss_cold), 27.0 (ff_cold) and
-28.3 dB (ff_hot), sample 12 each time, its gain imbalance -0.49, -0.56, -0.71, -0.61 and -0.48 dB.
-The trim searches VIQ for the least I/Q phase error on 16 samples of its own deck, which are
-other draws than the iq bench's: the worst image rejection goes from 30.5 dB untrimmed to 34.0 dB
-trimmed at tt and from 28.2 to 29.5 dB at ss_cold, the phase within 0.24 deg once trimmed and the
-gain imbalance left at up to 0.35 and 0.58 dB. The trim ran at two corners for time (32 searches
-of four pair runs each took about 65 minutes, six at a time); ss_hot, ff_cold and ff_hot were not
+The mismatch rows at the other three corners and the VIQ trim come from `make iq_trim`
+(`doc/iq-trim.md`, schematic, all five corners: the mismatch sweep and the trim at ss_hot,
+ff_cold and ff_hot run on 2026-12-24 afternoon, the trim at tt and ss_cold from its morning run of
+the same cells). Untrimmed, the worst of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot),
+26.4 (ss_cold), 27.0 (ff_cold) and 28.3 dB (ff_hot), sample 12 each time, its gain imbalance
+-0.49, -0.56, -0.71, -0.61 and -0.48 dB. The trim searches VIQ for the least I/Q phase error on
+16 samples of its own deck, which are other draws than the iq bench's:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| worst image rejection, untrimmed (iq_trim's samples) | 30.5 dB | 29.9 dB | 28.2 dB | 31.3 dB | 31.9 dB |
+| worst image rejection, trimmed | 34.0 dB | 31.4 dB | 29.5 dB | 37.7 dB | 37.7 dB |
+| worst gain imbalance, trimmed | 0.35 dB | 0.47 dB | 0.58 dB | -0.23 dB | 0.23 dB |
+
+Trimmed, the phase is within 0.33 deg everywhere; the gain imbalance stays, and at ss_hot and
+ss_cold the MOS capacitors that move the phase widen it (R70), so ss_cold misses 30 dB even
 trimmed. `make iq_mismatch` (`doc/iq-mismatch.md`, tt, 5.8 GHz) holds the kit's mismatch at
 zero cell by cell: the gain spread is 0.19 dB sigma with only iq_gm varying, 0.20 dB with the
 two cores, and 0.06 dB with only lo_split and lo_quad: the gain imbalance that holds the
