@@ -164,11 +164,13 @@ configuration.
 | VBAL | in | the splitter's balance bias, 0.9 V nominal |
 | VIQ | in | I/Q phase trim, 0 to VDD from a 1 kOhm DAC; VDD/2 is mid-range (untrimmed) |
 
-Every figure of the table below comes from `signoff run signoff/iq.toml` in the CI run of
-2026-12-24 on a clean clone (schematic, with estimated wire loads; lo_split, bias, quad and
-if_load from their schematics too, none extracted). Mismatch rows take the worst of 16 fixed-seed
-samples. The run ends SIGNOFF OPEN: nine rows miss, each listed in `signoff/pending` with the
-attempts made at it, and the planted fault is caught.
+Every figure of the two tables below comes from `signoff run signoff/iq.toml` in the last CI
+run of 2026-12-24 on a clean clone (1680 s, below; schematic, with estimated wire loads;
+lo_split, bias, quad and if_load from their schematics too, none extracted); the first table's
+figures are the same as in the day's earlier CI runs, s11 now read from the iq runs (-12.94 dB
+at tt there against -12.9 dB from the ports deck). Mismatch rows take the worst of 16 fixed-seed
+samples. The run ends SIGNOFF OPEN: 14 of its 28 rows miss, each listed in `signoff/pending`
+with the attempts made at it, and the planted fault is caught.
 
 | Row | Target | tt | Worst | Worst at | Status |
 |---|---|---|---|---|---|
@@ -186,8 +188,8 @@ attempts made at it, and the planted fault is caught.
 | idd: supply current, LO running | <= 15 mA | 17.0 mA | 17.0 mA | tt | missed |
 | floor_irr: floor of the image-rejection method, symmetric cores, stiff RF sources | >= 60 dB | 61.1 dB | 61.1 dB | tt | met |
 
-The plan's second cut adds five rows, run on this lo_quad by `signoff sim signoff/iq.toml
-BENCH --corner C` at each of their corners on 2026-12-24 (schematic); all but gate_tone miss, and
+The plan's second cut adds five rows (the same CI run; `signoff sim signoff/iq.toml BENCH
+--corner C` at each corner gave the same figures); all but gate_tone miss on this lo_quad, and
 each stands in `signoff/pending`:
 
 | Row | Target | tt | Worst | Worst at | Status |
@@ -293,7 +295,12 @@ faults 388 s. pepdbl.toml's decks and netlists were the same in both runs, and i
 times as long, so most of the difference is the machine's speed on that day, not the pair. A
 later run the same day, on a fresh clone with the specification's folder beside it (so the lock
 check ran, and passed), ended the same three ways in 2924 s (48 min 44 s): iq.toml's rows
-1373 s, pepdbl.toml's rows 964 s and faults 406 s. One row
+1373 s, pepdbl.toml's rows 964 s and faults 406 s. The last run of 2026-12-24, the same way, with
+the pair's five new rows and their poly and iq_angle benches, and s11 read from the iq runs
+instead of five ports runs (`doc/iq-timing.md`), ended the same three ways in 1680 s (28 min):
+core.toml about 31 s, iq.toml's rows 811 s and its fault 60 s, pepdbl.toml's rows 531 s and its
+faults 222 s; pepdbl.toml's decks were again unchanged, so the machine's speed again moves most
+of the time. One row
 pair moved out of R27's placement to keep CI near its aim: the pair's mismatch rows
 (irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot only, and `make iq_trim` runs them at
 all five corners, because a pair run takes 57 to 100 s when eight share the machine (129 to 234 s
