@@ -249,8 +249,8 @@ the Q IF as on the I IF):
 |---|---|---|---|---|
 | iq | RF tone at frf, -30 dBm, both IFs, each core's VREF and the RF pin currents recorded | irr_db, iq_phase_deg, iq_gain_db, cg_i_db, cg_q_db, vref_i_2lo_mv, vref_q_2lo_mv, s11_db | cg, iq_phase, iq_gain, irr, the mismatch rows and s11 (5.8 GHz) | 129 to 234 s |
 | iq_floor | the symmetric cores, gates at exact 45 deg bench phases through 100 ohm, stiff RF sources, or 50 ohm ones at a set gate amplitude | as iq | floor_irr, floor_irr_50 | 46 s |
-| poly | ac, LO only: lo_quad's polyphase outputs with their loads | poly_balance_db, poly_balance_deg | poly_balance, poly_balance_deg | not timed yet |
-| iq_angle | LO only, at 0, +4 and +8 dBm | iq_angle_plo_deg | iq_angle_plo | not timed yet |
+| poly | ac, LO only: lo_quad's polyphase outputs with their loads | poly_balance_db, poly_balance_deg | poly_balance, poly_balance_deg | about 1 s (last CI run, file times) |
+| iq_angle | LO only, at 0, +4 and +8 dBm | iq_angle_plo_deg | iq_angle_plo | about 155 s, three transients (last CI run, file times) |
 | leak, supply, current, ports | the single mixer's decks with pair = 1 | iso_lo_rf_db, iso_2lo_rf_db; psrr_if_db, psrr_ifq_db, gate_tone_db; idd_ma; s11_db | iso_lo_rf, iso_2lo_rf, psrr_ifi, psrr_ifq, gate_tone, idd; ports none (s11 comes from the iq runs since the CI run named here) | 153 to 203, 113 to 159, 116, 181 to 223 s |
 | review_iq, review_iq_exact | LO only; the second with exact antiphase sources in the splitter's place | gate peaks and margin, gate common mode, I/Q angle and gain at the gates, the polyphase's ratio and angle, buffer delay | none (make review_iq, `doc/review-iq-runs.md`) | not read |
 | iq_trim | command (`pepdbl/trim.py`): four pair runs a sample, VIQ from mid-range by secant steps to the least phase error | viq_trim_v, irr, phase and gain untrimmed and trimmed | none (make iq_trim) | about 10 min a sample, six at a time |
