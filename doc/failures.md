@@ -415,10 +415,11 @@ supply current is the pair's at tt. The duty replica was in every run from the f
   four source-follower peak detectors, AC-coupled to the gates and biased at a reference level
   VDL, against a replica detector on VDR = VDL + 20 uA x an rppd, an integrating PMOS OTA, and a
   degenerated PMOS steering pair that sets a variable part of stage B's tails. In its second
-  form the gate peaks stayed at 0.34 to 0.37 V at 2.3 GHz RF from tt to ff_hot and ss_cold, and
-  0.265 V at ss_hot, 5.8 GHz (margin +15 mV), at 11.6 to 13.4 mA; but the gates' I/Q angle read
-  -1.62 deg at ss_cold, 2.3 GHz. A later form with separate I and Q detectors and stage B's
-  devices as a real pair held 0.40 to 0.43 V with -0.31 deg at ss_cold and +0.78 deg at ff_cold
-  (2.3 GHz) at 12.1 to 14.0 mA. The trial still tied the two detector nodes by an ideal 1 ohm,
+  form the gate peaks stayed at 0.34 to 0.37 V at tt (3.5 GHz RF) and at ss_cold, ff_cold and
+  ff_hot (2.3 GHz), and 0.265 V at ss_hot, 5.8 GHz (margin +15 mV), at 11.6 to 13.4 mA; but the
+  gates' I/Q angle read -1.62 deg at ss_cold, 2.3 GHz. A later form with separate I and Q
+  detectors and the loads on the unused stage-A outputs made real pairs with the same variable
+  tail held 0.40 to 0.43 V with -0.31 deg at ss_cold and +0.78 deg at ff_cold (2.3 GHz) at 12.1
+  to 14.0 mA. The trial still tied the two detector nodes by an ideal 1 ohm,
   so it is not a product netlist; the next step is that loop in lo_quad's sheet and the iq bench
   at every corner.
