@@ -420,6 +420,13 @@ supply current is the pair's at tt. The duty replica was in every run from the f
   gates' I/Q angle read -1.62 deg at ss_cold, 2.3 GHz. A later form with separate I and Q
   detectors and the loads on the unused stage-A outputs made real pairs with the same variable
   tail held 0.40 to 0.43 V with -0.31 deg at ss_cold and +0.78 deg at ff_cold (2.3 GHz) at 12.1
-  to 14.0 mA. The trial still tied the two detector nodes by an ideal 1 ohm,
-  so it is not a product netlist; the next step is that loop in lo_quad's sheet and the iq bench
-  at every corner.
+  to 14.0 mA; at ss_hot, 2.89 GHz LO the loop at full gain left 0.265 to 0.28 V (margin +15 to
+  +24 mV, under the 0.30 V the window asks), and ss_hot, ff_hot and the other band points were not
+  run on the later form. The trial netlist is not a product netlist (it carries a leftover ideal
+  1 ohm on an unused node); the next step is the loop in lo_quad's sheet with a target near
+  0.36 V and the iq bench at every corner. On the way: a CML limiting last stage (341 ohm rppd,
+  2.2 mA) gave 0.30 to 0.32 V at 1.14 to 1.74 GHz but 0.15 V at ss_hot, 2.89 GHz, since each
+  output carries 300 to 450 fF and 0.30 V there needs about 150 ohm, about 10 mA for both paths;
+  a loop on stage A's tails ran out of range (0.46 to 0.52 V cold) or, with no floor, moved the
+  angle to +1.4 to +1.7 deg at ss_cold; and a net-name clash in the second cut put the ring-bias
+  replica (MB6, RB7) on stage B's I tail (TBI), an I-only load that shows once B's current falls.
