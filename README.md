@@ -300,7 +300,8 @@ the pair's five new rows and their poly and iq_angle benches, and s11 read from 
 instead of five ports runs (`doc/iq-timing.md`), ended the same three ways in 1680 s (28 min):
 core.toml about 31 s, iq.toml's rows 811 s and its fault 60 s, pepdbl.toml's rows 531 s and its
 faults 222 s; pepdbl.toml's decks were again unchanged, so the machine's speed again moves most
-of the time. One row
+of the time. A rerun on the next commit (documents and pending reasons only changed) ended the
+same three ways in 1640 s. One row
 pair moved out of R27's placement to keep CI near its aim: the pair's mismatch rows
 (irr_mismatch, iq_gain_mismatch) run in CI at tt and ss_hot only, and `make iq_trim` runs them at
 all five corners, because a pair run takes 57 to 100 s when eight share the machine (129 to 234 s
