@@ -195,17 +195,19 @@ review_iq: deps all
 
 # the pair's mismatch sweep at its worst band point at every corner, and the VIQ search on each
 # sample at TRIM_CORNERS, recorded in doc/iq-trim.md; each line gives a figure's range over 16
-# samples. The search keeps one file a corner in build/iq_trim, remade when a netlist changes,
-# so that the corners can run apart; each file's first line names its run
+# samples. The search keeps one file a corner in build/iq_trim, remade when a netlist, the
+# configuration, a deck or the measurement changes, so that the corners can run apart; each
+# file's first line names its run
 TRIM_CORNERS ?= $(CORNERS)
 comma := ,
 TRIM_FILES := $(foreach c,$(subst $(comma), ,$(TRIM_CORNERS)),build/iq_trim/$(c).txt)
-build/iq_trim/%.txt: $(NETLISTS) pepdbl/trim.py
+IQ_RUN_DEPS := $(NETLISTS) signoff/iq.toml benches/sources.spice pepdbl/measure.py pepdbl/model.py
+build/iq_trim/%.txt: $(IQ_RUN_DEPS) pepdbl/trim.py
 	mkdir -p build/iq_trim
 	{ echo "$*: signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16, run on $$(date -u +%F)"; \
 	  signoff sim signoff/iq.toml iq_trim --corner $* --at frf=5.8e9 --samples 16 --out build/iq_trim/$* $(JOBS) | grep '^iq_trim '; } > $@.tmp
 	mv $@.tmp $@
-build/iq_trim/iq.txt: $(NETLISTS) benches/iq.sp
+build/iq_trim/iq.txt: $(IQ_RUN_DEPS) benches/iq.sp benches/surroundings.spice
 	mkdir -p build/iq_trim
 	{ echo "signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16, run on $$(date -u +%F)"; \
 	  { signoff sim signoff/iq.toml iq --corner $(CORNERS) --at frf=5.8e9 --samples 16 --out build/iq_trim/iq $(JOBS) || true; } | grep -E '^(iq|row) '; } > $@.tmp
