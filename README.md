@@ -218,8 +218,8 @@ followers a path take 13.6 mA of the 17.0 mA.
 
 The mismatch rows at the other three corners and the VIQ trim come from `make iq_trim`
 (`doc/iq-trim.md`, schematic, all five corners: the mismatch sweep and the trim at ss_hot,
-ff_cold and ff_hot run on 2026-12-24 afternoon, the trim at tt and ss_cold from its morning run of
-the same cells). Untrimmed, the worst of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot),
+ff_cold and ff_hot run later on 2026-12-24, the trim at tt and ss_cold from its earlier run that
+day on the same cells). Untrimmed, the worst of 16 samples at 5.8 GHz reads 27.5 dB (tt), 27.8 (ss_hot),
 26.4 (ss_cold), 27.0 (ff_cold) and 28.3 dB (ff_hot), sample 12 each time, its gain imbalance
 -0.49, -0.56, -0.71, -0.61 and -0.48 dB. The trim searches VIQ for the least I/Q phase error on
 16 samples of its own deck, which are other draws than the iq bench's:
@@ -245,7 +245,7 @@ The pair's benches drive it through the single mixer's sources (`benches/sources
 pair = 1: VIQ at VDD/2 through the trim DAC's 1 kOhm, and the next stage, 20 kOhm // 2 pF, on
 the Q IF as on the I IF):
 
-| Bench | Stimulus | Figures | Rows | Run time (CI run above, 8 at a time) |
+| Bench | Stimulus | Figures | Rows | Run time (the 3466 s CI run of 2026-12-24 below, 8 at a time, unless named) |
 |---|---|---|---|---|
 | iq | RF tone at frf, -30 dBm, both IFs, each core's VREF and the RF pin currents recorded | irr_db, iq_phase_deg, iq_gain_db, cg_i_db, cg_q_db, vref_i_2lo_mv, vref_q_2lo_mv, s11_db | cg, iq_phase, iq_gain, irr, the mismatch rows and s11 (5.8 GHz) | 129 to 234 s |
 | iq_floor | the symmetric cores, gates at exact 45 deg bench phases through 100 ohm, stiff RF sources, or 50 ohm ones at a set gate amplitude | as iq | floor_irr, floor_irr_50 | 46 s |
@@ -255,7 +255,7 @@ the Q IF as on the I IF):
 | review_iq, review_iq_exact | LO only; the second with exact antiphase sources in the splitter's place | gate peaks and margin, gate common mode, I/Q angle and gain at the gates, the polyphase's ratio and angle, buffer delay | none (make review_iq, `doc/review-iq-runs.md`) | not read |
 | iq_trim | command (`pepdbl/trim.py`): four pair runs a sample, VIQ from mid-range by secant steps to the least phase error | viq_trim_v, irr, phase and gain untrimmed and trimmed | none (make iq_trim) | about 10 min a sample, six at a time |
 
-These run times are about twice those of the CI run of 2026-12-23 (57 to 100 s an iq run) for
+The 3466 s run's times are about twice those of the CI run of 2026-12-23 (57 to 100 s an iq run) for
 the same decks and netlists; nothing in the runs changed between the two, so the difference is
 the machine's, and the whole CI's time below shows it too.
 
