@@ -827,3 +827,22 @@ differential stages instead of the inverters, and it was not kept.
      - scale the capacitance with the current
      - ``cells/duty.sch`` in ae044ea
      - closed in the second cut (1/8), which left
+
+.. list-table:: Later findings on the first cut (R72)
+   :header-rows: 1
+   :widths: 4 18 24 6 22 16 14
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+     - Status
+   * - R72
+     - the iq bench's 10 ps step misreads the 5.8 GHz I/Q phase
+     - ss_cold, 5.8 GHz: phase and image rejection fail at 5 ps
+     - high
+     - none yet; listed as missed
+     - hand iq runs at a 5 ps step
+     - open (``signoff/pending``)

@@ -56,7 +56,7 @@ an upper bound: substrate and resistive coupling are not in it. The run ends SIG
 | cg_5g8: conversion gain, 5.8 GHz, every corner | >= 0 dB | 2.18 dB | 2.18 dB | ss_hot | extracted core |
 | iso_2lo_rf: 2xLO-to-RF isolation, 5.8 GHz | >= 40 dB | 72.4 dB (upper bound) | 32.4 dB | ss_cold, sample 8 | extracted core, C only |
 | iso_lo_rf: LO-to-RF isolation, 5.8 GHz | >= 45 dB | 76.2 dB (upper bound) | 31.2 dB | ss_hot, sample 4 | extracted core, C only |
-| psrr_if: 30 MHz supply tone to IF | >= 30 dB | 41.2 dB | 11.2 dB | ss_hot, sample 8 | extracted core |
+| psrr_if: 30 MHz supply tone to IF, 3.5 GHz RF (LO 1.74 GHz); lower toward 5.8 GHz RF, still above 30 dB | >= 30 dB | 41.2 dB | 11.2 dB | ss_hot, sample 8 | extracted core |
 | floor_2lo_rf | >= 60 dB | 265 dB | 205 dB | tt | symmetric copy, schematic |
 | floor_lo_rf | >= 65 dB | 267 dB | 202 dB | tt | symmetric copy, schematic |
 | floor_psrr_if | >= 50 dB | 230 dB | 180 dB | tt | symmetric copy, schematic |
@@ -176,9 +176,9 @@ with the attempts made at it, and the planted fault is caught.
 |---|---|---|---|---|---|
 | cg_i_3g5, cg_q_3g5: CG of each path, 3.5 GHz, every corner | >= 4.5 dB | 4.51, 4.54 dB | 0.06, 0.08 dB | ss_hot | missed (ff_hot 0.67 dB too) |
 | cg_i_edges, cg_q_edges: CG at 2.3 and 5.8 GHz, every corner | >= 1.5 dB | 1.20, 1.27 dB (5.8 GHz) | -3.59, -3.69 dB | ss_hot, 5.8 GHz | missed |
-| iq_phase_2g3, iq_phase_3g5, iq_phase_5g8: I/Q phase error | within 1 deg | -0.20, -0.20, +0.24 deg | -0.72, -0.90, +0.97 deg | ff_cold, ff_cold, ss_cold | met |
+| iq_phase_2g3, iq_phase_3g5, iq_phase_5g8: I/Q phase error | within 1 deg | -0.20, -0.20, +0.24 deg | -0.72, -0.90, +0.97 deg (10 ps step) | ff_cold, ff_cold, ss_cold | met at 2.3 and 3.5 GHz; at 5.8 GHz missed at ss_cold, where both fail with a 5 ps step (the iq bench's 10 ps step does not resolve the 5.8 GHz phase) |
 | iq_gain_2g3, iq_gain_3g5, iq_gain_5g8: I/Q gain imbalance | within 0.2 dB | -0.01, +0.03, +0.07 dB | -0.093, +0.039, -0.094 dB | ff_hot, ff_cold, ss_hot | met |
-| irr_2g3, irr_3g5, irr_5g8: image rejection | >= 40 dB | 55.0, 51.9, 47.0 dB | 43.0, 41.7, 40.7 dB | ff_hot, ff_cold, ss_hot | met |
+| irr_2g3, irr_3g5, irr_5g8: image rejection | >= 40 dB | 55.0, 51.9, 47.0 dB | 43.0, 41.7, 40.7 dB (10 ps step) | ff_hot, ff_cold, ss_hot | met at 2.3 and 3.5 GHz; at 5.8 GHz missed at ss_cold, where both fail with a 5 ps step (the iq bench's 10 ps step does not resolve the 5.8 GHz phase) |
 | irr_mismatch: image rejection, 5.8 GHz, untrimmed, tt and ss_hot | >= 30 dB | 27.5 dB | 27.5 dB | tt, sample 12 | missed (ss_hot 27.8 dB) |
 | iq_gain_mismatch: gain imbalance, 5.8 GHz, tt and ss_hot | within 0.5 dB | -0.49 dB | -0.56 dB | ss_hot, sample 12 | missed |
 | s11: RF port match, 5.8 GHz, every corner | <= -10 dB | -12.9 dB | -11.2 dB | ff_cold | met |
@@ -332,7 +332,7 @@ The DC levels are the means over the last 100 ns of the tt conv run of the signo
 Every bench drives the mixer as in `benches/surroundings.spice`: RF from two antiphase 50 ohm
 sources (an ideal balun) through DC blocks, at the available power prf; LO from a 50 ohm
 source at +4 dBm available (plo) for every bench, at (frf - 20 MHz)/2; IREF 20 uA from a
-source with 1 MOhm // 1 pF; VBAL at its nominal 0.9 V through 1 kOhm; the supply through
+source of 1 MOhm // 1 pF to VSS; VBAL at its nominal 0.9 V through 1 kOhm; the supply through
 0.5 ohm; the next stage, 20 kOhm // 2 pF differential, on IF. Each transient settles for
 100 ns and then records two 100 ns windows, sampled every 10 ps. Every tone is on a 10 MHz
 grid, so each window holds whole periods and `pepdbl/measure.py` reads single DFT bins. A leak

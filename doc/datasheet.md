@@ -60,7 +60,7 @@ signoff/pepdbl.toml` (RF, IF) and of a run of the current deck at tt with the IR
 | RF | 2.3 to 5.8 GHz from 100 ohm differential (two antiphase 50 ohm sources and DC blocks), -30 dBm available | 2.3 to 5.8 GHz |
 | LO | (RF - 20 MHz)/2, 1.14 to 2.89 GHz, +4 dBm available from 50 ohm | 0 to +8 dBm at 3.5 GHz RF, tt and ss_hot |
 | IF | 20 MHz into 20 kOhm // 2 pF differential (the next stage) | 10 to 200 MHz with the LO held |
-| IREF | 20 uA from a source of 1 MOhm // 1 pF | nominal only |
+| IREF | 20 uA from a source of 1 MOhm // 1 pF to VSS; psrr_if holds with this source and fails with its 1 MOhm // 1 pF returned to VDD | nominal only |
 | VBAL | 0.9 V through 1 kOhm (a trim DAC's output); trim range 0.6 to 1.2 V | nominal; the ends of the range in `make review` |
 
 | Corner | Process | VDD | Temperature | rppd, cmim |
@@ -225,7 +225,7 @@ the windows, so no figure claims to resolve more than the method can.
 | LO-to-RF, 2xLO-to-RF isolation | LO input power, 1/2 Re(V I*) at the LO pin, over the power that the differential RF leak at f_LO or 2 f_LO delivers into 100 ohm |
 | LO-to-IF, 2xLO-to-IF isolation | the same LO input power over the differential IF leak at f_LO or 2 f_LO, referred to 100 ohm |
 | RF-to-IF isolation | RF available power over the differential IF at the RF frequency, referred to 100 ohm |
-| Supply rejection | a 10 mV, 30 MHz tone at the VDD pin over its product at the differential IF |
+| Supply rejection | a 10 mV, 30 MHz tone at the VDD pin over its product at the differential IF, at 3.5 GHz RF (LO 1.74 GHz); lower toward 5.8 GHz RF, still above 30 dB |
 | S11 | (Z - 100)/(Z + 100), where Z is the differential voltage over the differential current, (I_RFP - I_RFN)/2, at the RF pins at the RF frequency |
 | IF bandwidth | the IF at which the gain, with the LO held, falls 3 dB below its value at 10 MHz |
 | Supply current | mean current at the VDD pin plus IREF over both windows, LO running |
